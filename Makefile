@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile -- GODET build, benches and tests
+# ==============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG     := signoff/godet.toml
+PYTHON     ?= python3
+
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist rtl bank test pytest signoff pending clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Schematics to SPICE
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and memory undo when several run at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed, see $@.log"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/godet_cal.vvp
+
+build/rtl/godet_cal.vvp: rtl/godet_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+
+bank: all
+	signoff sim $(CONFIG) bank --corner tt | tee build/bank.log
+	$(PYTHON) -m godet.plot_bank build/signoff/godet.sim.bank/spec/bank/tt doc/img/bank_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: all pytest signoff pending
+
+clean:
+	rm -rf build
