@@ -8,18 +8,13 @@ import sys
 
 import numpy as np
 
-BANDS       = (250.0, 500.0, 1000.0, 2000.0)
-LABELS      = ("250", "500", "1k", "2k")
-BITS        = 5
-NOMINAL     = 16
-PERIOD      = 1.0 / 32768.0
-WINDOWS     = (8, 4, 2, 1)
-VPTAT_27C   = 0.400
-T_REF       = 300.15
+from godet import deck
+from godet.deck import BITS, PERIOD, vptat
 
-
-def vptat(temp_c):
-    return VPTAT_27C * (temp_c + 273.15) / T_REF
+BANDS   = (250.0, 500.0, 1000.0, 2000.0)
+LABELS  = ("250", "500", "1k", "2k")
+NOMINAL = 16
+WINDOWS = (8, 4, 2, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -69,57 +64,6 @@ def error_pct(measured, target):
     return 100.0 * (measured / target - 1.0)
 
 
-# ------------------------------------------------------------------------------
-# Bench deck around the sign-off header and cells
-# ------------------------------------------------------------------------------
-
-LEAVES = ("godet_ref", "godet_c4", "godet_trim_dac", "godet_replica",
-          "godet_comp", "godet_mult")
-
-
-def write_deck(path, root, header, netlist, vdd, temp_c):
-    included = open(netlist).read()
-    lines = ["* godet trim search", f".include {header}", f".include {netlist}"]
-    for cell in LEAVES:
-        if f".subckt {cell} " not in included:
-            lines.append(f".include {root}/build/xschem/{cell}.spice")
-    lines.append(f".include {root}/spice/godet_band.spice")
-    lines += [
-        f"vdda vdda 0 {vdd}",
-        f"vptat_src vptat_src 0 {vptat(temp_c):.6f}",
-        "rptat vptat_src vptat 10k",
-        "vin_src vin_src 0 dc 0.55 ac 1",
-        "rin vin_src vin 1k",
-        "xref vdda 0 vptat vcm vmid iband0 iband1 iband2 iband3 imul0 imul1 imul2 imul3"
-        " irgc itia icmp godet_ref",
-        "xcmp vrep vptat cmp_clk cmp_en icmp cmp_out vdda 0 godet_comp",
-        "vcmp_clk cmp_clk 0 0",
-        "vcmp_en cmp_en 0 0",
-        "vsum sum 0 0.5",
-        "itia vdda itia 1u",
-        "irgc vdda irgc 1u",
-        # replica controls: reset for one period, then charge with the half unit out
-        f"vrst rst_src 0 pwl(0 {vdd} {PERIOD:.4e} {vdd} {PERIOD + 20e-9:.4e} 0)",
-        f"vchg chg_src 0 pwl(0 0 {PERIOD:.4e} 0 {PERIOD + 20e-9:.4e} {vdd})",
-        "rrst rst_src rep_rst 1k",
-        "rchg chg_src rep_chg 1k",
-        "rhalf chg_src rep_half 1k",
-    ]
-    for band in range(4):
-        bits = " ".join(f"d{band}_{bit}" for bit in reversed(range(BITS)))
-        lines.append(f"xband{band} vin vcm iband{band} {bits} sel{band} rep_half rep_rst rep_chg"
-                     f" sel{band} vrep vout{band} vdda 0 godet_band")
-        lines.append(f"xmult{band} vout{band} vcm 0 0 0 0 imul{band} sum vdda 0 godet_mult")
-        lines.append(f"vsel{band} sel{band}_src 0 0")
-        lines.append(f"rsel{band} sel{band}_src sel{band} 1k")
-        for bit in range(BITS):
-            lines.append(f"vd{band}_{bit} d{band}_{bit}_src 0 0")
-            lines.append(f"rd{band}_{bit} d{band}_{bit}_src d{band}_{bit} 1k")
-    lines += [".options reltol=1e-4", ".end"]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 class Bank:
     """Trial codes by alter on the bit sources of one live session, never reset."""
 
@@ -159,37 +103,53 @@ def trim_band(bank, band):
     return code, trials
 
 
-def run(session_factory=None):
-    root = os.getcwd()
-    work = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    deck = os.path.join(work, "trim.sp")
-    write_deck(deck, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-               vdd, temp_c)
+def replica_sources(vdd):
+    """Reset for one period, then charge with the half unit steered out."""
+    edge = PERIOD + 20e-9
+    return {"rep_rst": f"pwl(0 {vdd} {PERIOD:.4e} {vdd} {edge:.4e} 0)",
+            "rep_chg": f"pwl(0 0 {PERIOD:.4e} 0 {edge:.4e} {vdd})",
+            "rep_half": f"pwl(0 0 {PERIOD:.4e} 0 {edge:.4e} {vdd})"}
 
+
+def open_bank(name, sources=None, session_factory=None):
+    env = deck.environment()
+    path = os.path.join(env["work"], f"{name}.sp")
+    merged = replica_sources(env["vdd"])
+    merged.update(sources or {})
+    deck.write(path, env["root"], env["header"], env["netlist"], env["vdd"], env["temp"],
+               merged)
     if session_factory is None:
         from godet.ngspice import Session as session_factory
     session = session_factory()
-    session.load(deck)
-    bank = Bank(session, vdd)
+    session.load(path)
+    return Bank(session, env["vdd"])
 
+
+def trim_all(bank):
+    codes, trials = [], []
+    for band in range(4):
+        code, steps = trim_band(bank, band)
+        codes.append(code)
+        trials.append(steps)
+    bank.select(None)
+    return codes, trials
+
+
+def run(session_factory=None):
+    bank = open_bank("trim", session_factory=session_factory)
     figures = {}
     for band in range(4):
         bank.set_code(band, NOMINAL)
     for band, label in enumerate(LABELS):
         figures[f"f0_untrimmed_{label}_pct"] = error_pct(bank.centre(band), BANDS[band])
 
-    codes = []
-    first = None
-    for band in range(4):
-        code, trials = trim_band(bank, band)
-        codes.append(code)
-        if band == 0:
-            first = trials[0]
-    repeat = abs(bank.replica_margin(0, first[0]) - bank.replica_margin(0, first[0]))
-    for band in range(4):
-        bank.set_code(band, codes[band])
+    codes, trials = trim_all(bank)
+    first = trials[0][0][0]
+    bank.select(0)
+    repeat = abs(bank.replica_margin(0, first) - bank.replica_margin(0, first))
+    bank.set_code(0, codes[0])
+    bank.select(None)
+
     for band, label in enumerate(LABELS):
         figures[f"code_{label}"] = codes[band]
         figures[f"f0_error_{label}_pct"] = error_pct(bank.centre(band), BANDS[band])
