@@ -33,11 +33,11 @@ build/xschem/%.spice: xschem/%.sch
 # Calibration logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/godet_cal.vvp
+rtl: build/rtl/godet_cal_cosim.vvp
 
-build/rtl/godet_cal.vvp: rtl/godet_cal.sv
+build/rtl/godet_cal_cosim.vvp: rtl/godet_cal.sv rtl/godet_cal_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s godet_cal_cosim -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Main job and tests

@@ -55,7 +55,7 @@ def analog_bank(vdd, temp_c, sources=None):
         weight = " ".join(f"w{band}_{bit}" for bit in reversed(range(4)))
         lines.append(f"xband{band} vin vcm iband{band} {bits} sel{band} rep_half rep_rst rep_chg"
                      f" sel{band} vrep vc4_{band} vdda 0 godet_band")
-        lines.append(f"xmult{band} vc4_{band} vcm {weight} imul{band} sum vdda 0 godet_mult")
+        lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
         for name in [f"sel{band}"] + [f"d{band}_{bit}" for bit in range(BITS)] \
                 + [f"w{band}_{bit}" for bit in range(4)]:
             lines.append(f"v{name} {name}_src 0 0")

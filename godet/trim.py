@@ -92,7 +92,7 @@ class Bank:
         self.select(None)
         self.session.command("ac dec 60 20 40k")
         freq = np.real(self.session.vector("frequency"))
-        return centre_frequency(freq, self.session.vector(f"v(vout{band})")
+        return centre_frequency(freq, self.session.vector(f"v(vc4_{band})")
                                 / self.session.vector("v(vin)"))
 
 

@@ -70,6 +70,14 @@ module godet_cal (
         return result;
     endfunction
 
+    function automatic logic [19:0] first_trial(input logic [19:0] value,
+                                                input logic [1:0]  b);
+        logic [19:0] result;
+        result = value;
+        result[5 * b +: 5] = 5'b10000;
+        return result;
+    endfunction
+
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
@@ -104,7 +112,7 @@ module godet_cal (
                         phase_next     = RESET;
                         band_next      = 2'd0;
                         bit_index_next = 3'd4;
-                        codes_next[4:0] = 5'b10000;
+                        codes_next     = first_trial(codes, 2'd0);
                     end else begin
                         count_next = count - 5'd1;
                     end
@@ -133,9 +141,7 @@ module godet_cal (
                         phase_next     = RESET;
                         band_next      = band + 2'd1;
                         bit_index_next = 3'd4;
-                        codes_next     = set_bit(codes_next, band + 2'd1, 3'd4, 1'b1);
-                        for (int i = 0; i < 4; i++)
-                            codes_next = set_bit(codes_next, band + 2'd1, i[2:0], 1'b0);
+                        codes_next     = first_trial(codes_next, band + 2'd1);
                     end else begin
                         phase_next = IDLE;
                         done_next  = 1'b1;
