@@ -58,17 +58,18 @@ def analog_bank(vdd, temp_c, sources=None):
         lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
         for name in [f"sel{band}"] + [f"d{band}_{bit}" for bit in range(BITS)] \
                 + [f"w{band}_{bit}" for bit in range(4)]:
-            lines.append(f"v{name} {name}_src 0 0")
+            lines.append(f"v{name} {name}_src 0 {sources.get(name, 0)}")
             lines.append(f"r{name} {name}_src {name} 1k")
     return lines
 
 
-def write(path, root, header, netlist, vdd, temp_c, sources=None, extra=()):
+def write(path, root, header, netlist, vdd, temp_c, sources=None, extra=(),
+          options="reltol=1e-4 klu"):
     lines = ["* godet analog bank, bench-driven controls", f".include {header}"]
     lines += cell_includes(root, netlist)
     lines += analog_bank(vdd, temp_c, sources)
     lines += list(extra)
-    lines += [".options reltol=1e-4", ".end"]
+    lines += [f".options {options}", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -69,7 +69,9 @@ class Session:
             raise SimulationError(f"'{text}' failed: " + " | ".join(self.errors[mark:] or ["status %d" % status]))
 
     def load(self, deck):
-        self.command("set num_threads=1")
+        # same settings as the sign-off decks; ng_nomodcheck saves minutes of loading
+        for setting in ("num_threads=1", "ng_nomodcheck", "norefvalue", "ngbehavior=hsa"):
+            self.command(f"set {setting}")
         self.command(f"source {deck}")
 
     def vector(self, name):

@@ -76,48 +76,127 @@ class Bank:
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.session.command(f"alter vd{band}_{bit} dc = {level}")
 
-    def select(self, band):
-        for other in range(4):
-            level = self.vdd if other == band else 0.0
-            self.session.command(f"alter vsel{other} dc = {level}")
-
-    def replica_margin(self, band, code):
-        """Replica minus VPTAT at the strobe, in volts."""
-        self.set_code(band, code)
-        stop = PERIOD * (1 + WINDOWS[band])
-        self.session.command(f"tran {PERIOD / 64:.4e} {stop:.6e}")
-        return self.session.final("v(vrep)") - self.session.final("v(vptat)")
-
-    def centre(self, band):
-        self.select(None)
+    def centres(self):
         self.session.command("ac dec 60 20 40k")
         freq = np.real(self.session.vector("frequency"))
-        return centre_frequency(freq, self.session.vector(f"v(vc4_{band})")
-                                / self.session.vector("v(vin)"))
+        vin = self.session.vector("v(vin)")
+        return [centre_frequency(freq, self.session.vector(f"v(vc4_{band})") / vin)
+                for band in range(4)]
 
 
-def trim_band(bank, band):
-    bank.select(band)
-    code, trials = sar_search(lambda trial: bank.replica_margin(band, trial) > 0)
-    bank.set_code(band, code)
-    return code, trials
+# ------------------------------------------------------------------------------
+# One paused transient for the whole search
+# ------------------------------------------------------------------------------
+
+EDGE = 20e-9
 
 
-def replica_sources(vdd):
-    """Reset for one period, then charge with the half unit steered out."""
-    edge = PERIOD + 20e-9
-    return {"rep_rst": f"pwl(0 {vdd} {PERIOD:.4e} {vdd} {edge:.4e} 0)",
-            "rep_chg": f"pwl(0 0 {PERIOD:.4e} 0 {edge:.4e} {vdd})",
-            "rep_half": f"pwl(0 0 {PERIOD:.4e} 0 {edge:.4e} {vdd})"}
+def schedule():
+    """(band, start, strobe) of every trial slot in time order: five a band,
+    then band 0's first trial again to show that a code repeats its charge."""
+    slots = []
+    time = PERIOD
+    for band in range(4):
+        for _ in range(BITS):
+            strobe = time + PERIOD * (1 + WINDOWS[band])
+            slots.append((band, time, strobe))
+            time = strobe
+    slots.append((0, time, time + PERIOD * (1 + WINDOWS[0])))
+    return slots
 
 
-def open_bank(name, sources=None, session_factory=None):
+def pwl(changes, vdd):
+    """Steps (time, level) with EDGE ramps, starting from the first level at 0."""
+    level = changes[0][1]
+    points = [(0.0, level)]
+    for time, new in changes[1:]:
+        if new != level:
+            points += [(time, level), (time + EDGE, new)]
+            level = new
+    text = " ".join(f"{t:.6e} {vdd * v:g}" for t, v in points)
+    return f"pwl({text})"
+
+
+def control_sources(slots, vdd):
+    reset = [(0.0, 1)]
+    charge = [(0.0, 0)]
+    select = {band: [(0.0, 0)] for band in range(4)}
+    for band, start, strobe in slots:
+        reset += [(start, 1), (start + PERIOD, 0)]
+        charge += [(start, 0), (start + PERIOD, 1)]
+        for other in range(4):
+            select[other].append((start, 1 if other == band else 0))
+    end = slots[-1][2]
+    reset.append((end, 1))
+    charge.append((end, 0))
+    for band in range(4):
+        select[band].append((end, 0))
+    sources = {"rep_rst": pwl(reset, vdd), "rep_chg": pwl(charge, vdd),
+               "rep_half": pwl(charge, vdd)}
+    for band in range(4):
+        sources[f"sel{band}"] = pwl(select[band], vdd)
+    return sources
+
+
+class Search:
+    def __init__(self, bank, slots):
+        self.bank = bank
+        self.slots = list(slots)
+        self.index = 0
+        self.running = False
+        self.stop = slots[-1][2] + PERIOD / 4
+
+    def trial(self, band, code):
+        """Replica minus VPTAT at the strobe of the next slot, in volts."""
+        slot_band, _, strobe = self.slots[self.index]
+        if slot_band != band:
+            raise RuntimeError(f"slot {self.index} belongs to band {slot_band}, not {band}")
+        self.index += 1
+        session = self.bank.session
+        self.bank.set_code(band, code)
+        if self.running:
+            session.command("delete all")
+        session.command(f"stop when time > {strobe:.6e}")
+        if self.running:
+            session.command("resume")
+        else:
+            session.command(f"tran {PERIOD / 32:.4e} {self.stop:.6e} 0 {PERIOD / 8:.4e}")
+            self.running = True
+        time = np.real(session.vector("time"))
+        if time[-1] < strobe:
+            raise RuntimeError(f"transient stopped at {time[-1]:.4e} s before the strobe")
+        margin = np.real(session.vector("v(vrep)")) - np.real(session.vector("v(vptat)"))
+        return float(np.interp(strobe, time, margin))
+
+    def finish(self):
+        if self.running:
+            self.bank.session.command("delete all")
+            self.bank.session.command("resume")
+            self.running = False
+
+
+def trim_all(search):
+    codes, margins = [], []
+    for band in range(4):
+        seen = []
+
+        def above(trial, band=band, seen=seen):
+            margin = search.trial(band, trial)
+            seen.append((trial, margin))
+            return margin > 0
+
+        code, _ = sar_search(above)
+        search.bank.set_code(band, code)
+        codes.append(code)
+        margins.append(seen)
+    return codes, margins
+
+
+def open_bank(name, sources, session_factory=None):
     env = deck.environment()
     path = os.path.join(env["work"], f"{name}.sp")
-    merged = replica_sources(env["vdd"])
-    merged.update(sources or {})
     deck.write(path, env["root"], env["header"], env["netlist"], env["vdd"], env["temp"],
-               merged)
+               sources(env["vdd"]))
     if session_factory is None:
         from godet.ngspice import Session as session_factory
     session = session_factory()
@@ -125,35 +204,27 @@ def open_bank(name, sources=None, session_factory=None):
     return Bank(session, env["vdd"])
 
 
-def trim_all(bank):
-    codes, trials = [], []
-    for band in range(4):
-        code, steps = trim_band(bank, band)
-        codes.append(code)
-        trials.append(steps)
-    bank.select(None)
-    return codes, trials
-
-
 def run(session_factory=None):
-    bank = open_bank("trim", session_factory=session_factory)
+    slots = schedule()
+    bank = open_bank("trim", lambda vdd: control_sources(slots, vdd), session_factory)
     figures = {}
     for band in range(4):
         bank.set_code(band, NOMINAL)
-    for band, label in enumerate(LABELS):
-        figures[f"f0_untrimmed_{label}_pct"] = error_pct(bank.centre(band), BANDS[band])
+    for band, centre in enumerate(bank.centres()):
+        figures[f"f0_untrimmed_{LABELS[band]}_pct"] = error_pct(centre, BANDS[band])
 
-    codes, trials = trim_all(bank)
-    first = trials[0][0][0]
-    bank.select(0)
-    repeat = abs(bank.replica_margin(0, first) - bank.replica_margin(0, first))
-    bank.set_code(0, codes[0])
-    bank.select(None)
+    search = Search(bank, slots)
+    codes, margins = trim_all(search)
+    first_code, first_margin = margins[0][0]
+    repeat = search.trial(0, first_code)
+    search.finish()
 
-    for band, label in enumerate(LABELS):
-        figures[f"code_{label}"] = codes[band]
-        figures[f"f0_error_{label}_pct"] = error_pct(bank.centre(band), BANDS[band])
-    figures["replica_repeat_uv"] = repeat * 1e6
+    for band in range(4):
+        bank.set_code(band, codes[band])
+    for band, centre in enumerate(bank.centres()):
+        figures[f"code_{LABELS[band]}"] = codes[band]
+        figures[f"f0_error_{LABELS[band]}_pct"] = error_pct(centre, BANDS[band])
+    figures["replica_repeat_uv"] = abs(repeat - first_margin) * 1e6
     return figures
 
 

@@ -85,44 +85,83 @@ def test_vptat_follows_absolute_temperature():
 
 
 # ------------------------------------------------------------------------------
-# Session use: alter, never reset, window per band
+# Session use: alter, never reset, one paused transient
 # ------------------------------------------------------------------------------
 
 class FakeSession:
-    def __init__(self, charge):
+    """Replica charge grows with the code set on the band under test."""
+
+    def __init__(self, volts_per_code):
         self.commands = []
-        self.charge = charge
-        self.stop = None
+        self.volts_per_code = volts_per_code
+        self.code = {band: 0 for band in range(4)}
+        self.stop = 0.0
 
     def command(self, text):
         self.commands.append(text)
-        if text.startswith("tran"):
-            self.stop = float(text.split()[2])
+        words = text.split()
+        if words[0] == "alter":
+            band, bit = (int(x) for x in words[1][2:].split("_"))
+            level = float(words[-1]) > 0
+            self.code[band] = (self.code[band] & ~(1 << bit)) | (level << bit)
+        if text.startswith("stop when time >"):
+            self.stop = float(words[-1])
 
-    def final(self, name):
+    def vector(self, name):
+        time = np.array([0.0, self.stop, self.stop + 1e-6])
+        if name == "time":
+            return time
         if name == "v(vptat)":
-            return 0.4
-        return self.charge(self.stop)
+            return np.full(3, 0.4)
+        band = min(trim.schedule(), key=lambda slot: abs(slot[2] - self.stop))[0]
+        return np.full(3, self.code[band] * self.volts_per_code)
 
 
-def test_bank_uses_alter_and_band_windows():
-    session = FakeSession(lambda stop: 0.3)
+def test_schedule_windows_follow_band_order():
+    slots = trim.schedule()
+    assert len(slots) == 21
+    lengths = [(strobe - start) / trim.PERIOD for _, start, strobe in slots]
+    assert lengths[:5] == pytest.approx([9] * 5)
+    assert lengths[15:20] == pytest.approx([2] * 5)
+    assert [band for band, _, _ in slots[:20]] == [b for b in range(4) for _ in range(5)]
+    assert all(slots[i][2] == slots[i + 1][1] for i in range(20))
+
+
+def test_controls_reset_then_charge_each_slot():
+    slots = trim.schedule()
+    sources = trim.control_sources(slots, 1.8)
+    values = [float(v) for v in sources["rep_chg"][4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    start = slots[0][1]
+    assert np.interp(start + 0.5 * trim.PERIOD, times, levels) == 0
+    assert np.interp(start + 1.5 * trim.PERIOD, times, levels) == pytest.approx(1.8)
+    reset = [float(v) for v in sources["rep_rst"][4:-1].split()]
+    assert np.interp(start + 0.5 * trim.PERIOD, reset[0::2], reset[1::2]) == pytest.approx(1.8)
+    select = [float(v) for v in sources["sel3"][4:-1].split()]
+    assert np.interp(slots[0][2] - 1e-6, select[0::2], select[1::2]) == 0
+    assert np.interp(slots[17][2] - 1e-6, select[0::2], select[1::2]) == pytest.approx(1.8)
+
+
+def test_search_trims_every_band_with_alter_and_resume():
+    session = FakeSession(0.4 / 19.5)
     bank = trim.Bank(session, 1.8)
-    bank.replica_margin(0, 21)
-    bank.replica_margin(3, 21)
-    stops = [float(c.split()[2]) for c in session.commands if c.startswith("tran")]
-    assert stops == pytest.approx([9 * trim.PERIOD, 2 * trim.PERIOD])
-    alters = [c for c in session.commands if c.startswith("alter vd0_")]
-    assert alters == ["alter vd0_0 dc = 1.8", "alter vd0_1 dc = 0.0", "alter vd0_2 dc = 1.8",
-                      "alter vd0_3 dc = 0.0", "alter vd0_4 dc = 1.8"]
+    search = trim.Search(bank, trim.schedule())
+    codes, _ = trim.trim_all(search)
+    assert codes == [19, 19, 19, 19]
+    assert sum(c.startswith("tran") for c in session.commands) == 1
+    assert sum(c == "resume" for c in session.commands) == 19
     assert not any(c.startswith(("reset", "source", "alterparam")) for c in session.commands)
 
 
-def test_trim_band_follows_replica_sign():
-    charge_per_code = 0.4 / 20.0
-    session = FakeSession(lambda stop: 0.0)
+def test_search_refuses_a_slot_of_another_band():
+    bank = trim.Bank(FakeSession(0.01), 1.8)
+    search = trim.Search(bank, trim.schedule())
+    with pytest.raises(RuntimeError):
+        search.trial(1, 16)
+
+
+def test_replica_that_never_reaches_vptat_gives_full_code():
+    session = FakeSession(-0.4 / 19.5)
     bank = trim.Bank(session, 1.8)
-    bank.replica_margin = lambda band, code: code * charge_per_code - 0.4 + 1e-6
-    assert trim.trim_band(bank, 0)[0] == 19
-    bank.replica_margin = lambda band, code: 0.4 - code * charge_per_code
-    assert trim.trim_band(bank, 0)[0] == 0
+    codes, _ = trim.trim_all(trim.Search(bank, trim.schedule()))
+    assert codes == [31, 31, 31, 31]
