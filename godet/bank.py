@@ -1,0 +1,243 @@
+# ==============================================================================
+# bank.py -- whole bank with the calibration logic acting
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from godet import deck, tone, trim
+from godet.deck import BITS, PERIOD
+
+RAMP       = 20e-6
+RESET_END  = 30e-6
+ENABLE     = RAMP + 25e-6
+STOP       = 20e-3
+TONE_HZ    = 250.0
+TONE_PEAK  = 0.010
+ALL_ON     = 18e-3
+FINAL      = (14e-3, 18e-3)
+SETTLED    = (ENABLE + 10e-3, ENABLE + 14e-3)
+IDD_WINDOW = (18e-3, 20e-3)
+EDGE       = 20e-9
+BAND_Q     = 0.42
+
+CONTROLS = ["rep_rst", "rep_chg", "rep_half", "cmp_clk", "cmp_en"]
+TRIM     = [f"trim{bit}" for bit in range(20)]
+SELECT   = [f"sel{band}" for band in range(4)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def step(level_before, level_after, time):
+    return f"pwl(0 0 {RAMP:.3e} {level_before} {time:.6e} {level_before} " \
+           f"{time + EDGE:.6e} {level_after})"
+
+
+def logic_lines(root, vdd, vddd):
+    """Icarus behind one input and one output vector, with every output
+    rebuffered on VDDA and the comparator rebuffered on VDDD."""
+    outputs = list(reversed(TRIM)) + list(reversed(SELECT)) + CONTROLS + ["cal_done"]
+    digital = [f"{name}_d" for name in outputs]
+    lines = [
+        f".model to_logic adc_bridge in_low={vddd / 2} in_high={vddd / 2}",
+        f".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
+        f".model cal_logic d_cosim simulation=\"ivlng\""
+        f" sim_args=[\"{root}/build/rtl/godet_cal_cosim.vvp\"]",
+        f"vclk clk_src 0 pulse(0 {vddd} {PERIOD / 2:.6e} {EDGE} {EDGE}"
+        f" {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        "rclk clk_src clk_pin 1k",
+        f"vrstn rstn_src 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + EDGE:.6e} {vddd})",
+        "rrstn rstn_src rstn_pin 1k",
+        f"ven en_src 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {vddd})",
+        "ren en_src en_pin 1k",
+        "xcmp_buf cmp_out 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2",
+        "ain [clk_pin rstn_pin en_pin cmp_logic] [clk_d rstn_d en_d cmp_d] to_logic",
+        "acal [clk_d rstn_d en_d cmp_d] [" + " ".join(digital) + "] cal_logic",
+        "aout [" + " ".join(digital) + "] [" + " ".join(f"{n}_l" for n in outputs) + "] to_analog",
+    ]
+    for name in outputs:
+        if name == "cal_done":
+            continue
+        lines.append(f"xbuf_{name} {name}_l 0 0 vdda vdda {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def bank_lines(vdd, vddd, temp_c):
+    lines = [
+        f"vdda vdda 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        f"vddd vddd 0 pwl(0 0 {RAMP:.3e} {vddd})",
+        f"vptat_src vptat_src 0 {deck.vptat(temp_c):.6f}",
+        "rptat vptat_src vptat 10k",
+        f"vin_src vin_src 0 sin(0.55 {TONE_PEAK} {TONE_HZ})",
+        "rin vin_src vin 1k",
+        "xref vdda 0 vptat vcm vmid iband0 iband1 iband2 iband3 imul0 imul1 imul2 imul3"
+        " irgc itia icmp godet_ref",
+        "xcmp vrep vptat cmp_clk cmp_en icmp cmp_out vdda 0 godet_comp",
+        "xrgc sum tia_in irgc vdda 0 godet_rgc",
+        "xtia tia_in vout vmid itia vdda 0 godet_tia",
+        "cload vout 0 10p",
+        "rload vout 0 1meg",
+    ]
+    for band in range(4):
+        bits = " ".join(f"trim{5 * band + bit}" for bit in reversed(range(BITS)))
+        weight = " ".join(f"w{band}_{bit}" for bit in reversed(range(4)))
+        lines.append(f"xband{band} vin vcm iband{band} {bits} sel{band} rep_half rep_rst rep_chg"
+                     f" sel{band} vrep vc4_{band} vdda 0 godet_band")
+        lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
+        for bit in range(4):
+            on = bit < 3
+            before = vdd if on and band == 0 else 0
+            after = vdd if on else 0
+            lines.append(f"vw{band}_{bit} w{band}_{bit}_src 0 {step(before, after, ALL_ON)}")
+            lines.append(f"rw{band}_{bit} w{band}_{bit}_src w{band}_{bit} 1k")
+    return lines
+
+
+def control_lines():
+    saved = ["vin", "vout", "cal_done_l", "vdda#branch"] + TRIM
+    return [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saved),
+        f"tran 1u {STOP:.4e} 0 5u",
+        "wrdata bank.txt v(vin) v(vout) v(cal_done_l) i(vdda) "
+        + " ".join(f"v({name})" for name in TRIM),
+        ".endc",
+    ]
+
+
+def write(path, env, vddd):
+    standard = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                            "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    lines = ["* godet bank with the calibration logic acting", f".include {env['header']}"]
+    lines += deck.cell_includes(env["root"], env["netlist"])
+    lines.append(f".include {standard}")
+    lines += bank_lines(env["vdd"], vddd, env["temp"])
+    lines += logic_lines(env["root"], env["vdd"], vddd)
+    lines += [".options reltol=1e-4 klu"]
+    lines += control_lines()
+    lines.append(".end")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_bank(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * (4 + len(TRIM)):
+        raise ValueError(f"{path}: unexpected shape {data.shape}")
+    time = data[:, 0]
+    columns = [data[:, 2 * k + 1] for k in range(4 + len(TRIM))]
+    return time, columns
+
+
+def first_rise(time, value, threshold, after=0.0):
+    mask = (time >= after) & (value > threshold)
+    if not np.any(mask):
+        return None
+    index = int(np.argmax(mask))
+    if index == 0:
+        return float(time[0])
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+
+
+def codes_at_end(bits, vdd):
+    codes = []
+    for band in range(4):
+        code = 0
+        for bit in range(BITS):
+            if bits[5 * band + bit][-1] > vdd / 2:
+                code |= 1 << bit
+        codes.append(code)
+    return codes
+
+
+def mean_over(time, value, t0, t1):
+    mask = (time >= t0) & (time <= t1)
+    if np.count_nonzero(mask) < 2:
+        raise ValueError("window holds fewer than two points")
+    return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def figures(time, columns, vdd, vddd, static_codes):
+    vin, vout, done, idd = columns[:4]
+    bits = columns[4:]
+    result = {}
+
+    rise = first_rise(time, done, vddd / 2, after=ENABLE)
+    if rise is None:
+        raise ValueError("CAL_DONE never rose")
+    result["cal_done_ms"] = (rise - ENABLE) * 1e3
+
+    final_in, _ = tone.tone(time, vin, TONE_HZ, *FINAL)
+    final_out, _ = tone.tone(time, vout, TONE_HZ, *FINAL)
+    early_out, _ = tone.tone(time, vout, TONE_HZ, *SETTLED)
+    result["tone_gain_db"] = 20 * np.log10(final_out / final_in)
+    result["settle_error_pct"] = abs(early_out / final_out - 1) * 100
+    phase = tone.relative_phase((time, vout), (time, vin), TONE_HZ, *FINAL)
+    result["phase_250_deg"] = phase
+    result["band0_centre_error_pct"] = tone.centre_error_pct(phase, TONE_HZ, BAND_Q, TONE_HZ)
+    result["idd_ua"] = -mean_over(time, idd, *IDD_WINDOW) * 1e6
+
+    codes = codes_at_end(bits, vdd)
+    for band, label in enumerate(trim.LABELS):
+        result[f"code_{label}"] = codes[band]
+        result[f"static_code_{label}"] = static_codes[band]
+    result["code_delta_max"] = max(abs(a - b) for a, b in zip(codes, static_codes))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def static_trim():
+    slots = trim.schedule()
+    bank = trim.open_bank("static_trim", lambda vdd: trim.control_sources(slots, vdd))
+    codes, _ = trim.trim_all(trim.Search(bank, slots))
+    return codes
+
+
+def run():
+    env = deck.environment()
+    vddd = float(os.environ.get("SIGNOFF_VDDD", env["vdd"]))
+    static_codes = static_trim()
+
+    path = os.path.join(env["work"], "bank.sp")
+    write(path, env, vddd)
+    with open(os.path.join(env["work"], ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    log = os.path.join(env["work"], "bank.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", "bank.sp"], cwd=env["work"], stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if status != 0 or "error" in text.lower().replace("errors: 0", ""):
+        raise RuntimeError(f"bank simulation failed, see {log}")
+    time, columns = read_bank(os.path.join(env["work"], "bank.txt"))
+    return figures(time, columns, env["vdd"], vddd, static_codes)
+
+
+def main():
+    try:
+        result = run()
+    except Exception as problem:  # every failure must fail the bench
+        print(f"bank failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

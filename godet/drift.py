@@ -1,0 +1,86 @@
+# ==============================================================================
+# drift.py -- centre frequency drift with codes held
+# ==============================================================================
+
+import math
+import sys
+
+from godet import trim
+from godet.deck import vptat
+from godet.trim import LABELS
+
+COLD = 0.0
+HOT  = 70.0
+
+
+# ------------------------------------------------------------------------------
+# Drift figures
+# ------------------------------------------------------------------------------
+
+def drift_pct(cold, hot, trimmed):
+    """Each band's (f0 hot - f0 cold) / f0 at the trim temperature, in %."""
+    if not len(cold) == len(hot) == len(trimmed) > 0:
+        raise ValueError("need one cold, hot and trimmed centre a band")
+    drifts = []
+    for low, high, reference in zip(cold, hot, trimmed):
+        values = (float(low), float(high), float(reference))
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"centre frequencies must be positive, got {values}")
+        drifts.append(100.0 * (values[1] - values[0]) / values[2])
+    return drifts
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def centres_at(bank, temp_c):
+    session = bank.session
+    session.command(f"option temp = {temp_c:g}")
+    session.command(f"alter vptat_src dc = {vptat(temp_c):.6f}")
+    return bank.centres()
+
+
+def run(session_factory=None):
+    slots = trim.schedule()
+    bank = trim.open_bank("drift", lambda vdd: trim.control_sources(slots, vdd), session_factory)
+    search = trim.Search(bank, slots)
+    codes, _ = trim.trim_all(search)
+    search.finish()
+
+    for band in range(4):
+        bank.set_code(band, codes[band])
+    trimmed = bank.centres()
+    cold = centres_at(bank, COLD)
+    hot = centres_at(bank, HOT)
+
+    drifts = drift_pct(cold, hot, trimmed)
+    figures = {"f0_drift_pct": worst(drifts)}
+    for band in range(4):
+        figures[f"f0_drift_{LABELS[band]}_pct"] = drifts[band]
+    for band in range(4):
+        figures[f"code_{LABELS[band]}"] = codes[band]
+    return figures
+
+
+def main():
+    from godet.ngspice import SimulationError
+    try:
+        figures = run()
+    except (SimulationError, OSError, KeyError, ValueError) as problem:
+        print(f"drift failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

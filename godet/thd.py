@@ -1,0 +1,107 @@
+# ==============================================================================
+# thd.py -- distortion of the trimmed 1 kHz band
+# ==============================================================================
+
+import math
+import sys
+
+import numpy as np
+
+from godet import tone, trim
+
+BAND      = 2
+WEIGHT    = 7
+AMPLITUDE = 0.010
+VCM       = 0.55
+SETTLE    = 6
+MEASURE   = 8
+STEPS     = 256
+
+
+# ------------------------------------------------------------------------------
+# Weights, window and figures
+# ------------------------------------------------------------------------------
+
+def weight_levels(weight, vdd):
+    """Source level of each weight bit, sign-magnitude with bit 3 negative."""
+    if not -7 <= weight <= 7 or int(weight) != weight:
+        raise ValueError(f"weight {weight} is outside -7 to +7")
+    magnitude = abs(int(weight))
+    levels = [vdd if (magnitude >> bit) & 1 else 0.0 for bit in range(3)]
+    levels.append(vdd if weight < 0 else 0.0)
+    return levels
+
+
+def window(freq, settle=SETTLE, measure=MEASURE):
+    """(t0, t1) of the measured periods after settle periods from a tone
+    that starts at t = 0."""
+    if not (freq > 0 and math.isfinite(freq)) or settle < 0 or measure < 1:
+        raise ValueError("frequency and period counts must be positive")
+    return settle / freq, (settle + measure) / freq
+
+
+def figures(time, vout, vin, freq, t0, t1):
+    """THD of the output, its fundamental, and the input's own distortion
+    as the floor of the record."""
+    amplitude, _ = tone.tone(time, vout, freq, t0, t1)
+    return {"thd_dbc": tone.thd_dbc(time, vout, freq, t0, t1),
+            "fundamental_mv": amplitude * 1e3,
+            "input_thd_dbc": tone.thd_dbc(time, vin, freq, t0, t1)}
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def hold_controls(session, vdd):
+    """Park the replica in reset with every band deselected. The search's
+    PWL controls would replay from t = 0 in a new transient."""
+    levels = {"rep_rst": vdd, "rep_chg": 0.0, "rep_half": 0.0}
+    levels.update({f"sel{band}": 0.0 for band in range(4)})
+    for name, level in levels.items():
+        session.command(f"alter @v{name}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+
+
+def run(session_factory=None):
+    slots = trim.schedule()
+    bank = trim.open_bank("thd", lambda vdd: trim.control_sources(slots, vdd), session_factory)
+    search = trim.Search(bank, slots)
+    codes, _ = trim.trim_all(search)
+    search.finish()
+
+    session = bank.session
+    for band in range(4):
+        bank.set_code(band, codes[band])
+        levels = weight_levels(WEIGHT if band == BAND else 0, bank.vdd)
+        for bit in range(4):
+            session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
+    centre = bank.centres()[BAND]
+
+    hold_controls(session, bank.vdd)
+    session.command(f"alter @vin_src[sin] = [ {VCM} {AMPLITUDE} {centre:.6f} 0 0 ]")
+    t0, t1 = window(centre)
+    step = 1.0 / (centre * STEPS)
+    session.command("save vin vout")
+    session.command(f"tran {step:.4e} {t1 * 1.001:.6e} 0 {step:.4e}")
+    time = np.real(session.vector("time"))
+    result = figures(time, np.real(session.vector("v(vout)")),
+                     np.real(session.vector("v(vin)")), centre, t0, t1)
+    result["centre_hz"] = centre
+    result["code_1k"] = codes[BAND]
+    return result
+
+
+def main():
+    from godet.ngspice import SimulationError
+    try:
+        result = run()
+    except (SimulationError, OSError, KeyError, ValueError) as problem:
+        print(f"thd failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
