@@ -14,15 +14,18 @@ from godet.deck import BITS, PERIOD
 RAMP       = 20e-6
 RESET_END  = 30e-6
 ENABLE     = RAMP + 25e-6
-STOP       = 20e-3
 TONE_HZ    = 250.0
 TONE_PEAK  = 0.010
-ALL_ON     = 18e-3
 FINAL      = (14e-3, 18e-3)
 SETTLED    = (ENABLE + 10e-3, ENABLE + 14e-3)
-IDD_WINDOW = (18e-3, 20e-3)
+IDD_WINDOW = (5.5e-3, 6.5e-3)
 EDGE       = 20e-9
+CLOCK_EDGE = 1e-6
 BAND_Q     = 0.42
+
+# Tone run with band 0 alone, and a shorter supply run with every weight at +7
+RUNS = {"tone": {"stop": FINAL[1], "bands_on": (0,)},
+        "supply": {"stop": IDD_WINDOW[1], "bands_on": (0, 1, 2, 3)}}
 
 CONTROLS = ["rep_rst", "rep_chg", "rep_half", "cmp_clk", "cmp_en"]
 TRIM     = [f"trim{bit}" for bit in range(20)]
@@ -32,11 +35,6 @@ SELECT   = [f"sel{band}" for band in range(4)]
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-
-def step(level_before, level_after, time):
-    return f"pwl(0 0 {RAMP:.3e} {level_before} {time:.6e} {level_before} " \
-           f"{time + EDGE:.6e} {level_after})"
-
 
 def logic_lines(root, vdd, vddd):
     """Icarus behind one input and one output vector, with every output
@@ -48,8 +46,8 @@ def logic_lines(root, vdd, vddd):
         f".model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
         f".model cal_logic d_cosim simulation=\"ivlng\""
         f" sim_args=[\"{root}/build/rtl/godet_cal_cosim.vvp\"]",
-        f"vclk clk_src 0 pulse(0 {vddd} {PERIOD / 2:.6e} {EDGE} {EDGE}"
-        f" {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        f"vclk clk_src 0 pulse(0 {vddd} {PERIOD / 2:.6e} {CLOCK_EDGE} {CLOCK_EDGE}"
+        f" {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
         "rclk clk_src clk_pin 1k",
         f"vrstn rstn_src 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + EDGE:.6e} {vddd})",
         "rrstn rstn_src rstn_pin 1k",
@@ -67,7 +65,7 @@ def logic_lines(root, vdd, vddd):
     return lines
 
 
-def bank_lines(vdd, vddd, temp_c):
+def bank_lines(vdd, vddd, temp_c, bands_on):
     lines = [
         f"vdda vdda 0 pwl(0 0 {RAMP:.3e} {vdd})",
         f"vddd vddd 0 pwl(0 0 {RAMP:.3e} {vddd})",
@@ -90,37 +88,35 @@ def bank_lines(vdd, vddd, temp_c):
                      f" sel{band} vrep vc4_{band} vdda 0 godet_band")
         lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
         for bit in range(4):
-            on = bit < 3
-            before = vdd if on and band == 0 else 0
-            after = vdd if on else 0
-            lines.append(f"vw{band}_{bit} w{band}_{bit}_src 0 {step(before, after, ALL_ON)}")
+            level = vdd if bit < 3 and band in bands_on else 0
+            lines.append(f"vw{band}_{bit} w{band}_{bit}_src 0 pwl(0 0 {RAMP:.3e} {level})")
             lines.append(f"rw{band}_{bit} w{band}_{bit}_src w{band}_{bit} 1k")
     return lines
 
 
-def control_lines():
+def control_lines(name, stop):
     saved = ["vin", "vout", "cal_done_l", "vdda#branch"] + TRIM
     return [
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
-        f"tran 1u {STOP:.4e} 0 5u",
-        "wrdata bank.txt v(vin) v(vout) v(cal_done_l) i(vdda) "
+        f"tran 1u {stop:.4e} 0 5u",
+        f"wrdata {name}.txt v(vin) v(vout) v(cal_done_l) i(vdda) "
         + " ".join(f"v({name})" for name in TRIM),
         ".endc",
     ]
 
 
-def write(path, env, vddd):
+def write(path, env, vddd, name, stop, bands_on):
     standard = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                             "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     lines = ["* godet bank with the calibration logic acting", f".include {env['header']}"]
     lines += deck.cell_includes(env["root"], env["netlist"])
     lines.append(f".include {standard}")
-    lines += bank_lines(env["vdd"], vddd, env["temp"])
+    lines += bank_lines(env["vdd"], vddd, env["temp"], bands_on)
     lines += logic_lines(env["root"], env["vdd"], vddd)
     lines += [".options reltol=1e-4 klu"]
-    lines += control_lines()
+    lines += control_lines(name, stop)
     lines.append(".end")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -144,8 +140,8 @@ def first_rise(time, value, threshold, after=0.0):
     if not np.any(mask):
         return None
     index = int(np.argmax(mask))
-    if index == 0:
-        return float(time[0])
+    if index == 0 or value[index - 1] >= threshold:
+        return float(time[index])
     t0, t1 = time[index - 1], time[index]
     v0, v1 = value[index - 1], value[index]
     return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
@@ -169,8 +165,9 @@ def mean_over(time, value, t0, t1):
     return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
-def figures(time, columns, vdd, vddd, static_codes):
-    vin, vout, done, idd = columns[:4]
+def figures(tone_run, supply_run, vdd, vddd, static_codes):
+    time, columns = tone_run
+    vin, vout, done = columns[:3]
     bits = columns[4:]
     result = {}
 
@@ -187,7 +184,11 @@ def figures(time, columns, vdd, vddd, static_codes):
     phase = tone.relative_phase((time, vout), (time, vin), TONE_HZ, *FINAL)
     result["phase_250_deg"] = phase
     result["band0_centre_error_pct"] = tone.centre_error_pct(phase, TONE_HZ, BAND_Q, TONE_HZ)
-    result["idd_ua"] = -mean_over(time, idd, *IDD_WINDOW) * 1e6
+
+    supply_time, supply = supply_run
+    if first_rise(supply_time, supply[2], vddd / 2, after=ENABLE) is None:
+        raise ValueError("CAL_DONE never rose in the supply run")
+    result["idd_ua"] = -mean_over(supply_time, supply[3], *IDD_WINDOW) * 1e6
 
     codes = codes_at_end(bits, vdd)
     for band, label in enumerate(trim.LABELS):
@@ -208,24 +209,39 @@ def static_trim():
     return codes
 
 
+def start(env, vddd, name, stop, bands_on):
+    write(os.path.join(env["work"], f"{name}.sp"), env, vddd, name, stop, bands_on)
+    log = open(os.path.join(env["work"], f"{name}.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=env["work"], stdout=log,
+                            stderr=subprocess.STDOUT)
+
+
+def finish(env, name, process):
+    status = process.wait()
+    log = os.path.join(env["work"], f"{name}.log")
+    lowered = open(log).read().lower()
+    if status != 0 or "error" in lowered:
+        raise RuntimeError(f"{name} simulation failed, see {log}")
+    return read_bank(os.path.join(env["work"], f"{name}.txt"))
+
+
 def run():
     env = deck.environment()
     vddd = float(os.environ.get("SIGNOFF_VDDD", env["vdd"]))
-    static_codes = static_trim()
-
-    path = os.path.join(env["work"], "bank.sp")
-    write(path, env, vddd)
     with open(os.path.join(env["work"], ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    log = os.path.join(env["work"], "bank.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "bank.sp"], cwd=env["work"], stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = open(log).read()
-    if status != 0 or "error" in text.lower().replace("errors: 0", ""):
-        raise RuntimeError(f"bank simulation failed, see {log}")
-    time, columns = read_bank(os.path.join(env["work"], "bank.txt"))
-    return figures(time, columns, env["vdd"], vddd, static_codes)
+
+    # the two bank runs go on while the static trim is searched in this process
+    processes = {name: start(env, vddd, name, run["stop"], run["bands_on"])
+                 for name, run in RUNS.items()}
+    try:
+        static_codes = static_trim()
+        records = {name: finish(env, name, process) for name, process in processes.items()}
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+    return figures(records["tone"], records["supply"], env["vdd"], vddd, static_codes)
 
 
 def main():

@@ -1,0 +1,151 @@
+.. ============================================================================
+.. design_notes.rst -- design failures met, with cause and fix
+.. ============================================================================
+
+====================
+GODET design notes
+====================
+
+Each note is a failure met while the blocks were designed, with its cause and
+the fix that was taken. Figures are from schematic simulations at the corner
+named.
+
+1. Band (C4 stage and trim DAC)
+===============================
+
+1.1 Feedback element
+--------------------
+A pfet_01v8 feedback element cannot be biased. Its source and drain sit at
+VCM = 0.55 V, and at 20 to 200 pA it needs a source-gate voltage of 0.55 V or
+more, so its gate would have to sit at or below VSSA. The low-threshold pfet
+needs 0.3 to 0.45 V at ss_cold and almost none at ff_hot, where its bias diode
+leaves saturation. The element is a gate-driven nfet_01v8 (W 2, L 8) instead,
+biased by 53 copies of itself on an nfet diode tied to VCM. Its gate sits 0.27
+to 0.53 V above VCM at every corner. This departs from the pfet feedback pair
+that the specification describes.
+
+1.2 Unit width
+--------------
+Narrow pfet units do not scale with width in weak inversion. On one bias line
+a W 1 unit gave 28.7 pA and a W 2 unit 20.3 pA, so width-scaled feedback units
+put the high-pass corner three times too high. Every unit array uses W 2, and
+ratios come from unit counts and lengths.
+
+1.3 Peak gain of the C4 stage
+-----------------------------
+C1 = 2 pF, C2 = 1 pF and CL = 1 pF leave a feedthrough floor of 0.4 and a
+right-half-plane zero only five times above the low-pass pole. With the
+corners at f0/2 and 2 f0 the stage peaks at 4.3 dB with a Q of 0.42, against
+the 4.5 dB and 0.44 of the budget. The multiplier and TIA make up the
+difference (section 2.2).
+
+1.4 Loop break point
+--------------------
+Double injection needs a break point inside the loop, which the cell's ports
+do not give. A small res_high_po (W 0.35, L 0.7) sits between the floating
+node and the inverting gate, and c4_loop injects across it. The reference,
+cascode and TIA carry a 10 kOhm break resistor in their sense lines for the
+same reason.
+
+2. Signal path and reference
+============================
+
+2.1 Multiplier headroom
+-----------------------
+Weak-inversion pfet_01v8 needs a source-gate voltage of 0.83 V at tt and
+0.90 V at ss_cold at 0.45 uA (W 100, L 1), which left the multiplier tail only
+0.146 V at ss_cold. The pair is pfet_01v8_lvt (W 80, L 1, four fingers), with
+a source-gate voltage of 0.30 V at tt and 0.44 V at ss_cold.
+
+2.2 Transimpedance ratio
+------------------------
+The pfet pair reaches a gm/Id of only about 19 per volt, so RF = RREF could not
+give gm_w x RF = 2.4 at Iw = 0.9 uA. RF is 11 units of 25 kOhm against 8 in
+RREF (RF / RREF = 11/8), which gives 2.40 at tt.
+
+2.3 Multiplier input at VCM
+---------------------------
+The gain fell 1.6 dB at ss_cold when the test input was held at 0.55 V while
+VCM moved to 0.585 V, because the pair's linear range is only tens of
+millivolts. The multiplier input must sit at VCM, as the C4 output does. Benches
+drive it from a C4 stage or from VCM itself.
+
+2.4 TIA compensation
+--------------------
+With a 50 kOhm nulling resistor the TIA had 52.9 degrees of phase margin at
+ff_hot. A 100 kOhm resistor puts the zero near 1 MHz and gives 61 degrees.
+
+2.5 Long pfets at ss_cold
+-------------------------
+The pfet bin of W 0.42 and L 8 to 20 um fails at ss and 0 C ("Pclm is not
+positive"). The start-up pull-up devices are W 0.6, L 20, eight in series.
+
+2.6 Sign through the C4 stage
+-----------------------------
+The C4 stage inverts at its centre, so with the multiplier's VIN on the C4
+output the bank output was in antiphase with VIN for a positive weight. The
+multiplier's inputs are crossed in the bank (VIN pin at VCM, VREF pin at the
+C4 output), which puts the output in phase with VIN at the band centre.
+
+3. Calibration
+==============
+
+3.1 Comparator decisions
+------------------------
+Decisions were random within about 2.5 mV because the time step did not
+resolve the latch regeneration at reltol = 1e-3. The latch nfets are W 2, L 2,
+and every simulation runs at reltol = 1e-4.
+
+3.2 Comparator offset
+---------------------
+A 3 mV systematic offset came from a loaded output node against an unloaded
+one. Both latch nodes now drive matched two-stage outputs. The random offset
+was 2.36 mV (one sigma) with a W 4, L 1 pair and is 1.09 mV with W 8, L 2.
+
+3.3 Comparator leakage
+----------------------
+With EN low the comparator drew 41 nA at ff_hot through its short-channel
+inverters. L = 0.5 brings this to 0.19 nA.
+
+3.4 Comparator tail
+-------------------
+A tail switched with the clock would step the pair's source and kick the
+2 pF replica by an estimated 14 mV. The tail stays on for the whole search and
+only the latch is clocked.
+
+3.5 Half unit
+-------------
+A bit is cleared when the replica is above VPTAT, so the search keeps the
+largest code whose replica stays below it. A half unit added to the replica
+lowers that code and makes the search truncate low by up to one and a half
+codes. REP_HALF therefore steers half a replica step out of the replica during
+the charge, so the replica carries M x (K + D - 1/2) units and the search
+rounds to the nearest code.
+
+3.6 Stand-in leakage
+--------------------
+A stand-in DAC in the comparator's development deck had short switches that
+leaked at ff_hot, so every code gave the same current. The switches in the
+trim DAC are long (L 1), and the stand-in was lengthened to L 2.
+
+4. Benches
+==========
+
+4.1 Loop gain sign
+------------------
+A first current-injection term had the wrong sign. |T| rose above 1 again above
+14 MHz, and the margin script reported -122 degrees. The loop decks take
+Ti = i_ret / i_fwd, which is zero for a passive network, and the margin script
+refuses a loop gain whose low-frequency phase lies beyond 135 degrees.
+
+4.2 Model loading time
+----------------------
+A deck loaded through the shared ngspice library took two minutes to load the
+kit without the ``ng_nomodcheck`` setting that sign-off decks use. The trim
+session sets it, with the other sign-off settings, before it reads a deck.
+
+4.3 Operating point cost
+------------------------
+An operating point of the whole bank takes 13 to 28 s, so a transient for each
+trial code would cost most of an hour a sample. The trim search runs as one
+transient that pauses at each strobe, alters the bit sources and resumes.
