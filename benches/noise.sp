@@ -57,7 +57,10 @@ noise v(vout) vin_src dec 20 100 10k 1
 setplot noise2
 let input_noise_uvrms = inoise_total * 1e6
 let output_noise_uvrms = onoise_total * 1e6
-print input_noise_uvrms output_noise_uvrms
+
+* one TIA feedback unit, to show that the poly resistors are noisy
+let rf_unit_noise_uvrms = onoise_total_r.xtia.xrf1.rbody * 1e6
+print input_noise_uvrms output_noise_uvrms rf_unit_noise_uvrms
 
 * ------------------------------------------------------------------------------
 * Response at the output

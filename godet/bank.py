@@ -73,20 +73,11 @@ def bank_lines(vdd, vddd, temp_c, bands_on):
         "rptat vptat_src vptat 10k",
         f"vin_src vin_src 0 sin(0.55 {TONE_PEAK} {TONE_HZ})",
         "rin vin_src vin 1k",
-        "xref vdda 0 vptat vcm vmid iband0 iband1 iband2 iband3 imul0 imul1 imul2 imul3"
-        " irgc itia icmp godet_ref",
-        "xcmp vrep vptat cmp_clk cmp_en icmp cmp_out vdda 0 godet_comp",
-        "xrgc sum tia_in irgc vdda 0 godet_rgc",
-        "xtia tia_in vout vmid itia vdda 0 godet_tia",
+        deck.dut(lambda band, bit: f"trim{5 * band + bit}", lambda band: f"sel{band}"),
         "cload vout 0 10p",
         "rload vout 0 1meg",
     ]
     for band in range(4):
-        bits = " ".join(f"trim{5 * band + bit}" for bit in reversed(range(BITS)))
-        weight = " ".join(f"w{band}_{bit}" for bit in reversed(range(4)))
-        lines.append(f"xband{band} vin vcm iband{band} {bits} sel{band} rep_half rep_rst rep_chg"
-                     f" sel{band} vrep vc4_{band} vdda 0 godet_band")
-        lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
         for bit in range(4):
             level = vdd if bit < 3 and band in bands_on else 0
             lines.append(f"vw{band}_{bit} w{band}_{bit}_src 0 pwl(0 0 {RAMP:.3e} {level})")

@@ -25,13 +25,22 @@ def cell_includes(root, netlist):
             if not os.path.exists(path):
                 raise FileNotFoundError(path)
             lines.append(f".include {path}")
-    lines.append(f".include {os.path.join(root, 'spice', 'godet_band.spice')}")
+    lines.append(f".include {os.path.join(root, 'spice', 'godet_analog.spice')}")
     return lines
 
 
+def dut(trim, select):
+    """godet_analog with its trim bits and band selects on the given nodes."""
+    weights = " ".join(f"w{band}_{bit}" for band in range(4) for bit in (3, 2, 1, 0))
+    bits = " ".join(trim(band, bit) for band in (3, 2, 1, 0) for bit in (4, 3, 2, 1, 0))
+    selects = " ".join(select(band) for band in (3, 2, 1, 0))
+    return (f"xdut vdda 0 vin vptat vout {weights} {bits} {selects}"
+            " rep_rst rep_chg rep_half cmp_clk cmp_en cmp_out godet_analog")
+
+
 def analog_bank(vdd, temp_c, sources=None):
-    """The four bands, multipliers, cascode and TIA, every control a bench
-    source behind 1 kOhm so that a trial code is one alter."""
+    """The analog top with every control a bench source behind 1 kOhm, so
+    that a trial code is one alter."""
     sources = sources or {}
     lines = [
         f"vdda vdda 0 {vdd}",
@@ -39,27 +48,17 @@ def analog_bank(vdd, temp_c, sources=None):
         "rptat vptat_src vptat 10k",
         "vin_src vin_src 0 dc 0.55 ac 1 sin(0.55 0 1k)",
         "rin vin_src vin 1k",
-        "xref vdda 0 vptat vcm vmid iband0 iband1 iband2 iband3 imul0 imul1 imul2 imul3"
-        " irgc itia icmp godet_ref",
-        "xcmp vrep vptat cmp_clk cmp_en icmp cmp_out vdda 0 godet_comp",
-        "xrgc sum tia_in irgc vdda 0 godet_rgc",
-        "xtia tia_in vout vmid itia vdda 0 godet_tia",
+        dut(lambda band, bit: f"d{band}_{bit}", lambda band: f"sel{band}"),
         "cload vout 0 10p",
         "rload vout 0 1meg",
     ]
-    for name in ("cmp_clk", "cmp_en", "rep_rst", "rep_chg", "rep_half"):
+    names = ["cmp_clk", "cmp_en", "rep_rst", "rep_chg", "rep_half"]
+    for band in range(4):
+        names += [f"sel{band}"] + [f"d{band}_{bit}" for bit in range(BITS)]
+        names += [f"w{band}_{bit}" for bit in range(4)]
+    for name in names:
         lines.append(f"v{name} {name}_src 0 {sources.get(name, 0)}")
         lines.append(f"r{name} {name}_src {name} 1k")
-    for band in range(4):
-        bits = " ".join(f"d{band}_{bit}" for bit in reversed(range(BITS)))
-        weight = " ".join(f"w{band}_{bit}" for bit in reversed(range(4)))
-        lines.append(f"xband{band} vin vcm iband{band} {bits} sel{band} rep_half rep_rst rep_chg"
-                     f" sel{band} vrep vc4_{band} vdda 0 godet_band")
-        lines.append(f"xmult{band} vcm vc4_{band} {weight} imul{band} sum vdda 0 godet_mult")
-        for name in [f"sel{band}"] + [f"d{band}_{bit}" for bit in range(BITS)] \
-                + [f"w{band}_{bit}" for bit in range(4)]:
-            lines.append(f"v{name} {name}_src 0 {sources.get(name, 0)}")
-            lines.append(f"r{name} {name}_src {name} 1k")
     return lines
 
 

@@ -44,6 +44,11 @@ def figures(time, vout, vin, freq, t0, t1):
     """THD of the output, its fundamental, and the input's own distortion
     as the floor of the record."""
     amplitude, _ = tone.tone(time, vout, freq, t0, t1)
+    drive, _ = tone.tone(time, vin, freq, t0, t1)
+
+    # a band at full weight has gain, so a smaller output means the weight never arrived
+    if not amplitude > drive:
+        raise tone.ToneError(f"output tone {amplitude * 1e3:.3g} mV is below the input's")
     return {"thd_dbc": tone.thd_dbc(time, vout, freq, t0, t1),
             "fundamental_mv": amplitude * 1e3,
             "input_thd_dbc": tone.thd_dbc(time, vin, freq, t0, t1)}

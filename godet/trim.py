@@ -80,7 +80,7 @@ class Bank:
         self.session.command("ac dec 60 20 40k")
         freq = np.real(self.session.vector("frequency"))
         vin = self.session.vector("v(vin)")
-        return [centre_frequency(freq, self.session.vector(f"v(vc4_{band})") / vin)
+        return [centre_frequency(freq, self.session.vector(f"v(xdut.vc4_{band})") / vin)
                 for band in range(4)]
 
 
@@ -165,7 +165,7 @@ class Search:
         time = np.real(session.vector("time"))
         if time[-1] < strobe:
             raise RuntimeError(f"transient stopped at {time[-1]:.4e} s before the strobe")
-        margin = np.real(session.vector("v(vrep)")) - np.real(session.vector("v(vptat)"))
+        margin = np.real(session.vector("v(xdut.vrep)")) - np.real(session.vector("v(vptat)"))
         return float(np.interp(strobe, time, margin))
 
     def finish(self):
