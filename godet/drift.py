@@ -61,8 +61,9 @@ def run(session_factory=None):
     cold = centres_at(bank, COLD)
     hot = centres_at(bank, HOT)
 
+    # The row has only a maximum, so the figure is the magnitude to keep a falling centre from passing
     drifts = drift_pct(cold, hot, trimmed)
-    figures = {"f0_drift_pct": worst(drifts)}
+    figures = {"f0_drift_pct": abs(worst(drifts)), "f0_drift_signed_pct": worst(drifts)}
     for band in range(4):
         figures[f"f0_drift_{LABELS[band]}_pct"] = drifts[band]
     for band in range(4):

@@ -82,10 +82,20 @@ def _component(grid, samples, freq):
     return complex(in_phase, -quadrature)
 
 
+def _component_on_ramp(grid, samples, freq):
+    """The tone fitted jointly with an offset and a ramp, so that a slow drift
+    of the operating point over the window does not leak into it."""
+    angle = 2 * math.pi * freq * grid
+    centred = grid - grid.mean()
+    basis = np.column_stack([np.ones_like(grid), centred, np.cos(angle), np.sin(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(coefficients[2], -coefficients[3])
+
+
 def tone(time, value, freq, t0, t1):
     """(amplitude, phase in degrees) of the tone at freq over [t0, t1]."""
     grid, samples = _uniform(time, value, freq, t0, t1)
-    phasor = _component(grid, samples, freq)
+    phasor = _component_on_ramp(grid, samples, freq)
     return abs(phasor), math.degrees(math.atan2(phasor.imag, phasor.real))
 
 

@@ -289,6 +289,7 @@ def test_drift_flow_measures_cold_and_hot(monkeypatch, tempco, worst_band):
     expected = [100.0 * 70.0 * slope for slope in tempco]
     for band, label in enumerate(trim.LABELS):
         assert figures[f"f0_drift_{label}_pct"] == pytest.approx(expected[band], abs=0.05)
-    assert figures["f0_drift_pct"] == pytest.approx(expected[worst_band], abs=0.05)
+    assert figures["f0_drift_signed_pct"] == pytest.approx(expected[worst_band], abs=0.05)
+    assert figures["f0_drift_pct"] == pytest.approx(abs(expected[worst_band]), abs=0.05)
     assert session.temp == 70.0
     assert session.vptat == pytest.approx(trim.vptat(70.0), abs=1e-6)

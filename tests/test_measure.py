@@ -216,3 +216,12 @@ def test_bad_window_fails():
         tone.tone(T, value, F, 8 / F, 16 / F)
     with pytest.raises(tone.ToneError):
         tone.thd_dbc(T, np.zeros_like(T), F, *WINDOW)
+
+
+def test_tone_ignores_a_drifting_operating_point():
+    time = np.linspace(0.0, 8e-3, 8001)
+    drift = 0.9 + 2.0 * time
+    value = drift + 0.040 * np.cos(2 * np.pi * 250.0 * time + 0.3)
+    amplitude, phase = tone.tone(time, value, 250.0, 0.0, 4e-3)
+    assert amplitude == pytest.approx(0.040, rel=1e-3)
+    assert phase == pytest.approx(np.degrees(0.3), abs=0.1)
