@@ -89,3 +89,39 @@ a make target is named.
      - VCM = 0.55 V for every pfet-input stage, nfet-input TIA at VMID = 0.9 V.
      - Bench band prints the smallest pfet tail VSD at every corner (project
        row tail_headroom).
+
+2. Second reading of the plan
+=============================
+
+A second reading of the plan and the specification found two more cases.
+Both held for the plan and are kept below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - A bit is cleared when the replica is above VPTAT, so the search keeps
+       the largest code below target. A half unit added to the replica lowers
+       that code. At ff_hot with K = 30 and a target of 34.4 units the search
+       ends at 33 units (-4.1%) where the nearest code gives -1.2%.
+     - serious
+     - REP_HALF steers half a replica step out of the replica during the
+       charge, so the replica carries M x (K + D - 1/2) units. The trim
+       routine's schedule asserts REP_HALF with every charge.
+     - tests/test_trim.py (rounding to the nearest code for targets on both
+       sides of a half code, and the truncating case of the wrong sign).
+   * - S2
+     - No row judged bands 1 to 3 as trimmed by the logic on transistors. With
+       the TRIM fields of bands 1 and 2 crossed, band 1 would end at code 0 and
+       band 2 at 31 while every row passed.
+     - serious
+     - The bank bench runs the static trim routine at the same corner beside
+       the logic's run and prints both sets of codes.
+     - Project row trim_codes_match: every code set by the logic within one
+       code of the static trim's code, at every corner.
