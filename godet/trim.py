@@ -88,7 +88,8 @@ class Bank:
 # One paused transient for the whole search
 # ------------------------------------------------------------------------------
 
-EDGE = 20e-9
+EDGE    = 20e-9
+RESUMES = 3
 
 
 def schedule():
@@ -162,9 +163,19 @@ class Search:
         else:
             session.command(f"tran {PERIOD / 32:.4e} {self.stop:.6e} 0 {PERIOD / 8:.4e}")
             self.running = True
-        time = np.real(session.vector("time"))
-        if time[-1] < strobe:
-            raise RuntimeError(f"transient stopped at {time[-1]:.4e} s before the strobe")
+
+        # a pause can end early on a hard step; resume a bounded number of times
+        for _ in range(RESUMES):
+            time = np.real(session.vector("time"))
+            if time[-1] >= strobe:
+                break
+            session.command("resume")
+        else:
+            time = np.real(session.vector("time"))
+            if time[-1] < strobe:
+                tail = " | ".join(line.strip() for line in session.log[-8:])
+                raise RuntimeError(f"transient stopped at {time[-1]:.4e} s before the"
+                                   f" strobe at {strobe:.4e} s: {tail}")
         margin = np.real(session.vector("v(xdut.vrep)")) - np.real(session.vector("v(vptat)"))
         return float(np.interp(strobe, time, margin))
 

@@ -165,3 +165,22 @@ def test_replica_that_never_reaches_vptat_gives_full_code():
     bank = trim.Bank(session, 1.8)
     codes, _ = trim.trim_all(trim.Search(bank, trim.schedule()))
     assert codes == [31, 31, 31, 31]
+
+
+class StuckSession(FakeSession):
+    """A transient that never gets past its first millisecond."""
+
+    log = ["doAnalyses: Too many iterations without convergence"]
+
+    def vector(self, name):
+        if name == "time":
+            return np.array([0.0, 1e-4])
+        return super().vector(name)
+
+
+def test_a_stuck_transient_fails_after_bounded_resumes():
+    session = StuckSession(0.01)
+    search = trim.Search(trim.Bank(session, 1.8), trim.schedule())
+    with pytest.raises(RuntimeError, match="before the strobe"):
+        search.trial(0, 16)
+    assert sum(c == "resume" for c in session.commands) == trim.RESUMES
