@@ -157,7 +157,7 @@ class Search:
         self.bank.set_code(band, code)
         if self.running:
             session.command("delete all")
-        session.command(f"stop when time > {strobe:.6e}")
+        session.command(f"stop when time > {strobe:.12e}")
         if self.running:
             session.command("resume")
         else:

@@ -147,9 +147,9 @@ def inouts(*nets):
 # Sizes
 # ------------------------------------------------------------------------------
 
-C4 = dict(win=10, lin=1, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wp=1, lp=4)
+C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wp=1, lp=4)
 
-TRIM_DAC = dict(wt=2, lt=8, lr=8.33, lr_half=16.66, m=3, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
+TRIM_DAC = dict(wt=2, lt=8, lr=7.5, lr_half=15, m=3, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
 
 COMP = dict(win=8, lin=2)
 
@@ -172,9 +172,10 @@ def c4():
     s.pins(inputs("VIN") + outputs("VOUT") + inputs("VCM") + inouts("TAIL", "IFB", "VDDA", "VSSA"), -600, -600, 30)
 
     # amplifier
-    s.mos("pfet_01v8", "MINP", p["win"], p["lin"], "NM", "VCM", "TAIL", "TAIL", at=(0, 0),
-          note="input pair, wide for weak inversion and a low VSG, so the tail keeps 0.15 V at ss_cold")
-    s.mos("pfet_01v8", "MINN", p["win"], p["lin"], "VOUT", "XG", "TAIL", "TAIL", at=(0, 200),
+    s.mos("pfet_01v8", "MINP", p["win"], p["lin"], "NM", "VCM", "TAIL", "TAIL", nf=p["nfin"], at=(0, 0),
+          note="input pair at W/L = 320, where gm/I falls only 3% from 0.6 to 5 nA a side; "
+               "at W/L = 10 it fell 12% across the bands, which the replica does not see")
+    s.mos("pfet_01v8", "MINN", p["win"], p["lin"], "VOUT", "XG", "TAIL", "TAIL", nf=p["nfin"], at=(0, 200),
           note="inverting input on the floating node, body on TAIL to drop VT")
     s.mos("nfet_01v8", "MLDD", p["wld"], p["lld"], "NM", "NM", "VSSA", "VSSA", at=(0, 400),
           note="mirror load, long for output resistance and low offset")
@@ -238,7 +239,8 @@ def trim_dac():
         ("T", "TAIL", 1, lt, f"tail units W={wt} L={lt}, weak inversion, K={k} always on; "
                              "every array uses this width because the current per width of narrow pfets is not linear"),
         ("F", "FB", 1, lt, "feedback units equal to the tail units, so IFB tracks Itail at every code"),
-        ("R", "RSUM", 3, lr, f"replica, three units of L={lr} for each tail unit, length set for M = {p['m']}"),
+        ("R", "RSUM", 3, lr, f"replica, three units of L={lr} for each tail unit; the length sets M for the "
+                              "replica node as simulated, about 2.2 pF with the comparator gate"),
     ]
     x = 400
     for tag, out, per, length, note in arrays:
