@@ -47,6 +47,29 @@ node and the inverting gate, and c4_loop injects across it. The reference,
 cascode and TIA carry a 10 kOhm break resistor in their sense lines for the
 same reason.
 
+1.5 Centre frequency against band
+---------------------------------
+With tail currents scaled exactly by 2^b, band 3 trimmed 8% lower than band 0
+at tt. The pfet_01v8 pair (W 10, L 1) loses gm/Id with current density even at
+these nanoamp levels, from 27.8 to 24.4 per volt between band 0 and band 3, and
+the replica sees only current. The pair is W 160, L 0.5 in 16 fingers, which
+brings the spread across bands to about 2%.
+
+1.6 Replica capacitance
+-----------------------
+M was set for Crep = 2.0 pF, but wire loads, switch junctions and above all the
+comparator's input pair bring the replica to about 2.18 pF, so every band
+trimmed high. The replica units are shortened from L 8.33 to L 7.5, which
+raises M by about 15% together with the wider C4 pair's higher f0 per unit of
+current.
+
+1.7 Untrimmed spread
+--------------------
+The bias-line diode (L 0.5) does not match the L 8 units, so the tail ratios
+across the bands at code 16 are 1.93, 3.73 and 7.23 against 2, 4 and 8. The
+replica shares the diode, so the trim removes this, but it widens the
+untrimmed spread to -15% (ss_cold, 2 kHz band).
+
 2. Signal path and reference
 ============================
 
