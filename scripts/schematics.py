@@ -147,7 +147,7 @@ def inouts(*nets):
 # Sizes
 # ------------------------------------------------------------------------------
 
-C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wp=1, lp=4)
+C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wr=1, lr=4)
 
 TRIM_DAC = dict(wt=2, lt=8, lr=7.5, lr_half=15, m=3, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
 
@@ -195,8 +195,11 @@ def c4():
                "an nfet because a pfet gate would have to sit below VSSA at ss_cold")
     s.mos("nfet_01v8", f"MBIAS[{p['nb'] - 1}:0]", p["wf"], p["lf"], "IFB", "IFB", "VCM", "VSSA", at=(1600, 200),
           note=f"{p['nb']} copies of the feedback element on VCM, so IF = IFB/{p['nb']}")
-    s.mos("nfet_01v8", "MPULL", p["wp"], p["lp"], "VCM", "VCM", "IFB", "VSSA", at=(1600, 400),
-          note="start-up pull, lifts IFB to near VCM at power-up and is off above VCM")
+    s.mos("pfet_01v8_lvt", "MRSX", p["wr"], p["lr"], "X", "IFB", "VOUT", "VOUT", at=(1600, 800),
+          note="power-up reset across C2, on while IFB is low; without it the C1 charge left by VIN "
+               "at power-up drains at IFB/53 and takes 10 ms")
+    s.mos("pfet_01v8_lvt", "MRSO", p["wr"], p["lr"], "VOUT", "IFB", "VCM", "VCM", at=(1600, 1000),
+          note="holds VOUT on VCM until the tail is up, so the stage leaves reset as a follower")
     s.res("RBRK", 0.35, 0.7, "X", "XG", "VSSA", at=(1600, 600),
           note="loop break, about 2 kOhm; the loop bench injects across it")
 
