@@ -70,6 +70,23 @@ across the bands at code 16 are 1.93, 3.73 and 7.23 against 2, 4 and 8. The
 replica shares the diode, so the trim removes this, but it widens the
 untrimmed spread to -15% (ss_cold, 2 kHz band).
 
+1.8 Settling after power-up
+---------------------------
+In the whole bank the band 0 output took about 9 ms to reach its DC level, and
+the 250 Hz gain dipped to 5 dB on the way. VIN is present before the supply
+ramps, so C1 starts about 0.55 V short of balance on the floating node, and the
+feedback nfet carries at most IFB/53 (about 19 pA), which slews VOUT at about
+19 mV/ms. A diode pull from VCM on IFB did nothing useful and was removed. Two
+pfet_01v8_lvt switches (W 1, L 4), gated by IFB, now short C2 and tie VOUT to
+VCM while IFB is still near ground, so the stage leaves reset as a follower
+with C2 empty. In operation their gates sit 0.27 to 0.43 V above their
+sources. Regular-threshold switches passed only 3 pA at tt and were replaced.
+Resetting the floating node to VCM instead of across C2 integrated the
+amplifier's offset onto C2 during the release. A band-level deck settles the
+output DC within 2 mV in 0.40 ms at tt and 0.17 ms at ff_hot after the final
+code, and in 2.12 ms at ss_cold, where the tail's rise couples about 45 fC into
+the floating node while the reset fades.
+
 2. Signal path and reference
 ============================
 
