@@ -149,7 +149,7 @@ def inouts(*nets):
 
 C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wr=1, lr=4)
 
-TRIM_DAC = dict(wt=2, lt=8, lr=7.5, lr_half=15, m=3, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
+TRIM_DAC = dict(wt=7.5, lt=10.6, m=4, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
 
 COMP = dict(win=8, lin=2)
 
@@ -221,7 +221,7 @@ def trim_dac():
     s = Sheet("column")
     s.pins(inouts("VDDA", "VSSA", "IBAND") + inputs("D4", "D3", "D2", "D1", "D0", "REP_ON", "REP_HALF")
            + outputs("TAIL", "FB", "REP"), -800, -600, 30)
-    wt, lt, lr, k = p["wt"], p["lt"], p["lr"], p["k"]
+    wt, lt, k, m = p["wt"], p["lt"], p["k"], p["m"]
     switch = (p["wsw"], p["lsw"])
 
     s.mos("pfet_01v8", "MDIODE", p["wd"], p["ld"], "IBAND", "IBAND", "VDDA", "VDDA", at=(-400, 0),
@@ -237,38 +237,35 @@ def trim_dac():
         y += 300
     s.note(-400, 250, "VDDA-level buffers give both polarities to the steering switches")
 
-    # unit arrays
+    # unit groups
     arrays = [
-        ("T", "TAIL", 1, lt, f"tail units W={wt} L={lt}, weak inversion, K={k} always on; "
-                             "every array uses this width because the current per width of narrow pfets is not linear"),
-        ("F", "FB", 1, lt, "feedback units equal to the tail units, so IFB tracks Itail at every code"),
-        ("R", "RSUM", 3, lr, f"replica, three units of L={lr} for each tail unit; the length sets M for the "
-                              "replica node as simulated, about 2.2 pF with the comparator gate"),
+        ("T", "TAIL", 1, f"tail groups of W={wt} L={lt} fingers, weak inversion, K={k} always on; fingers are 7.5 um wide "
+                         "because the kit bins on the total width, so every group must sit in the bin above 7 um, "
+                         "and the 3 to 5 um bins fail at long L; L sets the former unit current"),
+        ("F", "FB", 1, "feedback groups equal to the tail groups, so IFB tracks Itail at every code"),
+        ("R", "RSUM", m, f"replica groups, the tail finger {m} times over, so M={m} is a finger count; "
+                         f"{m // 2} fingers of the K group sit in the half step group"),
     ]
     x = 400
-    for tag, out, per, length, note in arrays:
-        constant = per * k - 2 if tag == "R" else k
-        s.mos("pfet_01v8", f"MU{tag}K[{constant - 1}:0]", wt, length, f"{tag}K", "IBAND", "VDDA", "VDDA",
+    for tag, out, per, note in arrays:
+        fingers = per * k - (m // 2 if tag == "R" else 0)
+        s.mos("pfet_01v8", f"MU{tag}K", wt * fingers, lt, f"{tag}K", "IBAND", "VDDA", "VDDA", nf=fingers,
               note=note, at=(x, 0))
-        if tag == "R":
-            s.mos("pfet_01v8", "MURKH", wt, p["lr_half"], "RK", "IBAND", "VDDA", "VDDA", at=(x, 400),
-                  note="half replica unit, twice as long")
-            s.mos("pfet_01v8", "MURH", wt, lr, "RH", "IBAND", "VDDA", "VDDA", at=(x, 600),
-                  note="half step, one and a half replica units, dumped by REP_HALF")
-            s.mos("pfet_01v8", "MURHH", wt, p["lr_half"], "RH", "IBAND", "VDDA", "VDDA", at=(x + 400, 600))
         s.mos("pfet_01v8", f"MS{tag}K", *switch, out, "VSSA", f"{tag}K", "VDDA", at=(x + 1200, 0),
               note="always-on switch, gives the K group the same drop as the bits")
         y = 800
         for bit in range(5):
-            units = per * 2 ** bit
-            name = f"MU{tag}{bit}" + (f"[{units - 1}:0]" if units > 1 else "")
-            s.mos("pfet_01v8", name, wt, length, f"{tag}{bit}", "IBAND", "VDDA", "VDDA", at=(x, y))
+            fingers = per * 2 ** bit
+            s.mos("pfet_01v8", f"MU{tag}{bit}", wt * fingers, lt, f"{tag}{bit}", "IBAND", "VDDA", "VDDA",
+                  nf=fingers, at=(x, y))
             s.mos("pfet_01v8", f"MS{tag}{bit}", *switch, out, f"D{bit}_N", f"{tag}{bit}", "VDDA", at=(x + 1200, y))
             s.mos("pfet_01v8", f"MD{tag}{bit}", *switch, "VSSA", f"D{bit}_P", f"{tag}{bit}", "VDDA", at=(x + 1600, y))
             y += 200
         x += 2400
 
     # replica steering
+    s.mos("pfet_01v8", "MURH", wt * (m // 2), lt, "RH", "IBAND", "VDDA", "VDDA", nf=m // 2, at=(x, 0),
+          note="half step, M/2 tail fingers, dumped by REP_HALF during the charge")
     s.mos("pfet_01v8", "MSRH", *switch, "RSUM", "REP_HALF_P", "RH", "VDDA", at=(x, 200),
           note="REP_HALF dumps half a replica step, so the search rounds")
     s.mos("pfet_01v8", "MDRH", *switch, "VSSA", "REP_HALF_N", "RH", "VDDA", at=(x + 400, 200))
@@ -576,8 +573,8 @@ def replica():
     s = Sheet("rows")
     s.pins(inouts("VDDA", "VSSA", "IREP") + inputs("RST", "CHG", "SEL") + inouts("VREP"), -400, -560, 40)
 
-    s.cap("CREP[3:0]", 15.66, 15.66, "CREP", "VSSA", at=(0, -400),
-          note="Crep 2 pF as four 0.5 pF units (15.66 um square), bottom plate on VSSA")
+    s.cap("CREP[4:0]", 15.75, 15.75, "CREP", "VSSA", at=(0, -400),
+          note="Crep 2.55 pF as five units, 15.75 um square, bottom plate on VSSA; with M = 4 it centres the search between the corners")
 
     # switches
     s.mos("nfet_01v8", "MCHG", 0.42, 0.5, "IREP", "CHG", "CREP", "VSSA", at=(400, -400),
