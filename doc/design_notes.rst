@@ -87,6 +87,35 @@ output DC within 2 mV in 0.40 ms at tt and 0.17 ms at ff_hot after the final
 code, and in 2.12 ms at ss_cold, where the tail's rise couples about 45 fC into
 the floating node while the reset fades.
 
+1.9 Unit arrays as multi-finger groups
+--------------------------------------
+With one device a unit, each trim DAC held about 370 devices and the bank
+transient took over half an hour. Each bit group of each array is now one
+multi-finger device, so it keeps its own mismatch draw, scaled by its area, in
+85 devices a DAC. The kit bins pfets on the total width, not the finger width,
+so a 2 um finger inside a wide group fell into the widest bin and gave 37.6%
+less current a finger. The kit's 3 to 5 um pfet bins also fail at L 4 to 20 um
+("Vsat is not positive"). Fingers of W 7.5 keep every group, the single-finger
+LSB included, in one bin, and L 10.6 keeps the old unit current. The bit
+weights are binary within 0.03% (tail), 0.08% (feedback) and 0.27% (replica)
+at tt.
+
+1.10 Identical tail and replica fingers
+---------------------------------------
+The replica and tail groups use the same finger, so M = 4 is a finger count,
+and the half step is a two-finger group (0.499 of a replica step at tt). A
+2.55 pF replica (five MIM units) centres the trim between the corners.
+
+1.11 Corner spread of the trimmed centre
+----------------------------------------
+The trim still lands about 6% low at ss_cold and 5% high at ff_hot. Split at
+code 16, the C4 stage gives -3.7% and +3.5% (kappa of the pair and the
+feedback element against temperature, which the replica does not see), the
+replica-to-tail ratio about 1.1% in the same direction (the tail units' drain
+follows VDDA while the replica's sits near 0.2 V), and the non-MIM share of the
+replica capacitance about 1%. Cascoding the unit drains and a feedback ratio
+that follows kappa are not built yet.
+
 2. Signal path and reference
 ============================
 
