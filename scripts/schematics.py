@@ -149,7 +149,7 @@ def inouts(*nets):
 
 C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wr=1, lr=4)
 
-TRIM_DAC = dict(wt=7.5, lt=10.6, m=4, k=30, wd=51.5, ld=0.5, wsw=0.42, lsw=1)
+TRIM_DAC = dict(wt=7.5, lt=10.6, m=4, k=30, wd=412, ld=0.5, nfd=8, wsw=0.42, lsw=1)
 
 COMP = dict(win=8, lin=2)
 
@@ -224,9 +224,10 @@ def trim_dac():
     wt, lt, k, m = p["wt"], p["lt"], p["k"], p["m"]
     switch = (p["wsw"], p["lsw"])
 
-    s.mos("pfet_01v8", "MDIODE", p["wd"], p["ld"], "IBAND", "IBAND", "VDDA", "VDDA", at=(-400, 0),
-          note="bias line diode, short and wide so the line settles fast at 12.5 nA; "
-               "its ratio to the units is not matched")
+    s.mos("pfet_01v8", "MDIODE", p["wd"], p["ld"], "IBAND", "IBAND", "VDDA", "VDDA", nf=p["nfd"],
+          at=(-400, 0),
+          note="bias line diode, short and wide; 100 nA x 2^b slews the 80 pF of unit gates "
+               "within the 1 ms wait, and its ratio to the units is not matched")
 
     # control buffers
     y = 300
@@ -315,8 +316,7 @@ def ref():
     s.mos("pfet_01v8", "MPASS[7:0]", w, l, "VR", "PG", "VDDA", "VDDA", note="8 units, IREF 2 uA into RREF")
     s.mos("pfet_01v8", "MT[1:0]", w, l, "TAIL", "PG", "VDDA", "VDDA", note="OTA tail 0.5 uA")
     s.mos("pfet_01v8", "MH[1:0]", w, l, "NBH", "PG", "VDDA", "VDDA", note="0.5 uA into the high-current sink line")
-    s.mos("pfet_01v8", "MLA", w, l, "l1", "PG", "VDDA", "VDDA", note="two units in series give 0.125 uA")
-    s.mos("pfet_01v8", "MLB", w, l, "NBL", "PG", "l1", "VDDA")
+    s.mos("pfet_01v8", "MLB[3:0]", w, l, "NBL", "PG", "VDDA", "VDDA", note="1 uA into the band sink line")
     s.mos("pfet_01v8", "MCA", w, l, "c1", "PG", "VDDA", "VDDA", note="0.125 uA into the VCM diode")
     s.mos("pfet_01v8", "MCB", w, l, "VCM", "PG", "c1", "VDDA")
     s.mos("pfet_01v8", "MMA", w, l, "m1", "PG", "VDDA", "VDDA", note="0.125 uA into the VMID stack")
@@ -333,7 +333,8 @@ def ref():
     s.mos("nfet_01v8", "MST", 2, 4, "ITIA", "NBH", "VSSA", "VSSA", note="ITIA 0.25 uA")
     s.mos("nfet_01v8", "MSC", 2, 4, "ICMP", "NBH", "VSSA", "VSSA", note="ICMP 0.25 uA")
     s.newrow()
-    s.mos("nfet_01v8", "MNL[9:0]", 1, 8, "NBL", "NBL", "VSSA", "VSSA", note="12.5 nA unit, diode of ten")
+    s.mos("nfet_01v8", "MNL[9:0]", 1, 8, "NBL", "NBL", "VSSA", "VSSA",
+          note="100 nA unit, diode of ten; the band lines need the current to settle in time")
     s.mos("nfet_01v8", "MB0", 1, 8, "IBAND0", "NBL", "VSSA", "VSSA", note="band inputs 1, 2, 4, 8 units")
     s.mos("nfet_01v8", "MB1[1:0]", 1, 8, "IBAND1", "NBL", "VSSA", "VSSA")
     s.mos("nfet_01v8", "MB2[3:0]", 1, 8, "IBAND2", "NBL", "VSSA", "VSSA")
