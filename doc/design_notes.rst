@@ -116,6 +116,17 @@ follows VDDA while the replica's sits near 0.2 V), and the non-MIM share of the
 replica capacitance about 1%. Cascoding the unit drains and a feedback ratio
 that follows kappa are not built yet.
 
+1.12 Bias line settling at power-up
+-----------------------------------
+With the DAC fingers grown to W 7.5, L 10.6, each band's bias line carries
+about 80 pF of unit gates. At 12.5 nA it slewed for several milliseconds after
+the supply ramp, so in the whole-bank run the logic searched band 0 while its
+replica current was still far too low and set code 31 (28 at ff_hot) where the
+static trim set 16. The project row trim_codes_match caught it, and band 0's
+centre error from the 250 Hz phase read +11 to +30%. The band input currents
+are now 100 nA x 2^b (a 1 uA sink line in the reference, and a DAC diode eight
+times wider), which slews the line within the 32-period wait.
+
 2. Signal path and reference
 ============================
 
