@@ -236,14 +236,7 @@ def run():
 
 
 def main():
-    try:
-        result = run()
-    except Exception as problem:  # every failure must fail the bench
-        print(f"bank failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.bench_main("bank", run)
 
 
 if __name__ == "__main__":

@@ -81,3 +81,17 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def bench_main(name, run):
+    """Run a command bench and print its figures; any failure fails the bench."""
+    import sys
+
+    try:
+        figures = run()
+    except Exception as problem:
+        print(f"{name} failed: {type(problem).__name__}: {problem}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

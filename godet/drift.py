@@ -5,7 +5,7 @@
 import math
 import sys
 
-from godet import trim
+from godet import deck, trim
 from godet.deck import vptat
 from godet.trim import LABELS
 
@@ -72,15 +72,7 @@ def run(session_factory=None):
 
 
 def main():
-    from godet.ngspice import SimulationError
-    try:
-        figures = run()
-    except (SimulationError, OSError, KeyError, ValueError) as problem:
-        print(f"drift failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.bench_main("drift", run)
 
 
 if __name__ == "__main__":

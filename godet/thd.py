@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from godet import tone, trim
+from godet import deck, tone, trim
 
 BAND      = 2
 WEIGHT    = 7
@@ -97,15 +97,7 @@ def run(session_factory=None):
 
 
 def main():
-    from godet.ngspice import SimulationError
-    try:
-        result = run()
-    except (SimulationError, OSError, KeyError, ValueError) as problem:
-        print(f"thd failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.bench_main("thd", run)
 
 
 if __name__ == "__main__":

@@ -240,15 +240,7 @@ def run(session_factory=None):
 
 
 def main():
-    from godet.ngspice import SimulationError
-    try:
-        figures = run()
-    except (SimulationError, OSError, KeyError, ValueError) as problem:
-        print(f"trim failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return deck.bench_main("trim", run)
 
 
 if __name__ == "__main__":
