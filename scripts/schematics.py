@@ -147,7 +147,7 @@ def inouts(*nets):
 # Sizes
 # ------------------------------------------------------------------------------
 
-C4 = dict(win=160, lin=0.5, nfin=16, wld=2, lld=4, wc=15.6, wf=2, lf=8, nb=53, wr=1, lr=4)
+C4 = dict(win=320, lin=1, nfin=32, wld=8, lld=16, wc=15.6, wf=2, lf=16, nb=48, wr=1, lr=4)
 
 TRIM_DAC = dict(wt=7.5, lt=10.6, m=4, k=30, wd=412, ld=0.5, nfd=8, wsw=0.42, lsw=1)
 
@@ -174,11 +174,13 @@ def c4():
     # amplifier
     s.mos("pfet_01v8", "MINP", p["win"], p["lin"], "NM", "VCM", "TAIL", "TAIL", nf=p["nfin"], at=(0, 0),
           note="input pair at W/L = 320, where gm/I falls only 3% from 0.6 to 5 nA a side; "
-               "at W/L = 10 it fell 12% across the bands, which the replica does not see")
+               "at W/L = 10 it fell 12% across the bands, which the replica does not see; "
+               "320 um2 a side because the stage offset sets the source of MFB, about 2% of f0 per mV")
     s.mos("pfet_01v8", "MINN", p["win"], p["lin"], "VOUT", "XG", "TAIL", "TAIL", nf=p["nfin"], at=(0, 200),
           note="inverting input on the floating node, body on TAIL to drop VT")
     s.mos("nfet_01v8", "MLDD", p["wld"], p["lld"], "NM", "NM", "VSSA", "VSSA", at=(0, 400),
-          note="mirror load, long for output resistance and low offset")
+          note="mirror load, 128 um2 so its share of the offset is 0.4 mV 1 sigma by the kit matching constant, as is the pair's; "
+               "W/L kept at 0.5 and W above the 3 to 5 um bin")
     s.mos("nfet_01v8", "MLDO", p["wld"], p["lld"], "VOUT", "NM", "VSSA", "VSSA", at=(0, 600))
 
     # capacitors
@@ -192,12 +194,14 @@ def c4():
     # feedback element and bias
     s.mos("nfet_01v8", "MFB", p["wf"], p["lf"], "VOUT", "IFB", "X", "VSSA", at=(1600, 0),
           note="feedback element, gate-driven nfet, g = IF/UT sets the high-pass corner; "
-               "an nfet because a pfet gate would have to sit below VSSA at ss_cold")
+               "an nfet because a pfet gate would have to sit below VSSA at ss_cold; "
+               "L=16 doubles the area, since its VT alone sets IF against the copies")
     s.mos("nfet_01v8", f"MBIAS[{p['nb'] - 1}:0]", p["wf"], p["lf"], "IFB", "IFB", "VCM", "VSSA", at=(1600, 200),
-          note=f"{p['nb']} copies of the feedback element on VCM, so IF = IFB/{p['nb']}")
+          note=f"{p['nb']} copies of the feedback element on VCM, so IF = IFB/{p['nb']}; "
+               "the count re-centres f0 for the gate load of the larger pair on the floating node")
     s.mos("pfet_01v8_lvt", "MRSX", p["wr"], p["lr"], "X", "IFB", "VOUT", "VOUT", at=(1600, 800),
           note="power-up reset across C2, on while IFB is low; without it the C1 charge left by VIN "
-               "at power-up drains at IFB/53 and takes 10 ms")
+               "at power-up drains at IF and takes 10 ms")
     s.mos("pfet_01v8_lvt", "MRSO", p["wr"], p["lr"], "VOUT", "IFB", "VCM", "VCM", at=(1600, 1000),
           note="holds VOUT on VCM until the tail is up, so the stage leaves reset as a follower")
     s.res("RBRK", 0.35, 0.7, "X", "XG", "VSSA", at=(1600, 600),
