@@ -127,6 +127,21 @@ centre error from the 250 Hz phase read +11 to +30%. The band input currents
 are now 100 nA x 2^b (a 1 uA sink line in the reference, and a DAC diode eight
 times wider), which slews the line within the 32-period wait.
 
+1.13 Mismatch of the trimmed centre
+-----------------------------------
+Under 20 mismatch samples at tt the trimmed centre spread 4.5% (one sigma),
+with +12.5% on the 500 Hz band and -10.1% on the 2 kHz band. With the kit's
+mismatch switched on one device group at a time, the C4 stage's own offset
+dominated. It sets the DC level of the floating node and of VOUT, which is the
+source of the feedback nfet, while its bias copies sit on VCM, so the feedback
+conductance moves about 3.5% per millivolt. The mirror load (W 2, L 4) gave
+-4.2 mV and +11.7% on one band, the input pair about 1.5 mV, and the feedback
+nfet's own threshold 1.5 to 2%. The replica-to-tail ratio gave only 0.1 to
+0.4%. The pair is now W 320, L 1 (32 fingers), the load W 8, L 16, and the
+feedback nfet and its copies L 16. The larger pair loads the floating node and
+pulled f0 down 4.5%, which 48 bias copies instead of 53 restore. The spread is
+now 1.4 to 2.2% (one sigma) and every sample lies within 5.3%.
+
 2. Signal path and reference
 ============================
 
