@@ -21,7 +21,6 @@ SETTLED    = (ENABLE + 10e-3, ENABLE + 14e-3)
 IDD_WINDOW = (5.5e-3, 6.5e-3)
 EDGE       = 20e-9
 CLOCK_EDGE = 1e-6
-BAND_Q     = 0.42
 
 # Tone run with band 0 alone, and a shorter supply run with every weight at +7
 RUNS = {"tone": {"stop": FINAL[1], "bands_on": (0,)},
@@ -156,7 +155,7 @@ def mean_over(time, value, t0, t1):
     return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
-def figures(tone_run, supply_run, vdd, vddd, static_codes):
+def figures(tone_run, supply_run, vdd, vddd, static_codes, reference):
     time, columns = tone_run
     vin, vout, done = columns[:3]
     bits = columns[4:]
@@ -174,7 +173,9 @@ def figures(tone_run, supply_run, vdd, vddd, static_codes):
     result["settle_error_pct"] = abs(early_out / final_out - 1) * 100
     phase = tone.relative_phase((time, vout), (time, vin), TONE_HZ, *FINAL)
     result["phase_250_deg"] = phase
-    result["band0_centre_error_pct"] = tone.centre_error_pct(phase, TONE_HZ, BAND_Q, TONE_HZ)
+    centre = reference.centre_from_phase(phase, TONE_HZ)
+    result["band0_centre_hz"] = centre
+    result["band0_centre_error_pct"] = 100.0 * (centre / TONE_HZ - 1.0)
 
     supply_time, supply = supply_run
     if first_rise(supply_time, supply[2], vddd / 2, after=ENABLE) is None:
@@ -193,11 +194,43 @@ def figures(tone_run, supply_run, vdd, vddd, static_codes):
 # Run
 # ------------------------------------------------------------------------------
 
+class Reference:
+    """Band 0 through the whole path at the static trim's codes: the phase of
+    VOUT over VIN against frequency, and the band's centre."""
+
+    def __init__(self, freq, phase_deg, centre):
+        self.freq = np.asarray(freq, dtype=float)
+        self.phase_deg = np.asarray(phase_deg, dtype=float)
+        self.centre = float(centre)
+
+    def centre_from_phase(self, phase_deg, at_hz):
+        """Centre of band 0 whose phase at at_hz is phase_deg. A band moved
+        by a factor k keeps its shape, so its phase at at_hz is the
+        reference phase at at_hz / k."""
+        order = np.argsort(self.phase_deg)
+        phases, freqs = self.phase_deg[order], self.freq[order]
+        if np.any(np.diff(self.phase_deg) >= 0):
+            raise ValueError("reference phase does not fall with frequency")
+        if not phases[0] <= phase_deg <= phases[-1]:
+            raise ValueError(f"phase {phase_deg:.2f} deg lies outside the reference sweep")
+        matched = float(np.exp(np.interp(phase_deg, phases, np.log(freqs))))
+        return self.centre * at_hz / matched
+
+
 def static_trim():
     slots = trim.schedule()
     bank = trim.open_bank("static_trim", lambda vdd: trim.control_sources(slots, vdd))
-    codes, _ = trim.trim_all(trim.Search(bank, slots))
-    return codes
+    search = trim.Search(bank, slots)
+    codes, _ = trim.trim_all(search)
+    search.finish()
+    for bit in range(3):
+        bank.session.command(f"alter vw0_{bit} dc = {bank.vdd}")
+    bank.session.command("ac dec 100 60 1k")
+    freq = np.real(bank.session.vector("frequency"))
+    vin = bank.session.vector("v(vin)")
+    path = bank.session.vector("v(vout)") / vin
+    centre = trim.centre_frequency(freq, bank.session.vector("v(xdut.vc4_0)") / vin)
+    return codes, Reference(freq, np.degrees(np.unwrap(np.angle(path))), centre)
 
 
 def start(env, vddd, name, stop, bands_on):
@@ -226,13 +259,13 @@ def run():
     processes = {name: start(env, vddd, name, run["stop"], run["bands_on"])
                  for name, run in RUNS.items()}
     try:
-        static_codes = static_trim()
+        static_codes, reference = static_trim()
         records = {name: finish(env, name, process) for name, process in processes.items()}
     finally:
         for process in processes.values():
             if process.poll() is None:
                 process.kill()
-    return figures(records["tone"], records["supply"], env["vdd"], vddd, static_codes)
+    return figures(records["tone"], records["supply"], env["vdd"], vddd, static_codes, reference)
 
 
 def main():

@@ -59,12 +59,37 @@ def synthetic_run(gain_db, settle_gain, phase_deg, idd_ua, codes):
     return time, [vin, vout, done, idd] + bits
 
 
+def bandpass_phase(freq, centre, quality=0.42):
+    freq = np.asarray(freq, dtype=float)
+    return np.degrees(np.arctan(quality * (centre / freq - freq / centre)))
+
+
+def reference(centre=250.0):
+    freq = np.logspace(np.log10(60), 3, 121)
+    return bank.Reference(freq, bandpass_phase(freq, centre), centre)
+
+
+@pytest.mark.parametrize("shifted", [200.0, 275.0, 330.0])
+def test_reference_recovers_a_shifted_band(shifted):
+    found = reference(300.0).centre_from_phase(float(bandpass_phase(250.0, shifted)), 250.0)
+    assert found == pytest.approx(shifted, rel=0.005)
+
+
+def test_reference_refuses_a_phase_off_its_sweep_or_a_rising_phase():
+    with pytest.raises(ValueError):
+        reference().centre_from_phase(89.9, 250.0)
+    freq = np.logspace(2, 3, 11)
+    with pytest.raises(ValueError):
+        bank.Reference(freq, -bandpass_phase(freq, 250.0), 250.0).centre_from_phase(0.0, 250.0)
+
+
 def test_figures_of_a_known_bank():
     tone_run = synthetic_run(12.0, 1.0, 0.0, 0.0, [17, 18, 19, 20])
     supply_time = np.linspace(0, bank.IDD_WINDOW[1], 20001)
     supply = [np.zeros(supply_time.size), np.zeros(supply_time.size),
               np.where(supply_time > 5e-3, 1.8, 0.0), np.full(supply_time.size, -17e-6)]
-    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [17, 19, 19, 22])
+    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [17, 19, 19, 22],
+                          reference())
     assert result["tone_gain_db"] == pytest.approx(12.0, abs=0.01)
     assert result["settle_error_pct"] == pytest.approx(0.0, abs=0.05)
     assert result["cal_done_ms"] == pytest.approx(4.5, abs=0.01)
@@ -77,7 +102,7 @@ def test_settling_error_sees_a_low_early_amplitude():
     tone_run = synthetic_run(12.0, 0.9, 0.0, 0.0, [16] * 4)
     supply_time = np.linspace(0, bank.IDD_WINDOW[1], 2001)
     supply = [np.zeros(2001), np.zeros(2001), np.full(2001, 1.8), np.zeros(2001)]
-    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [16] * 4)
+    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [16] * 4, reference())
     assert 5.0 < result["settle_error_pct"] < 15.0
 
 
@@ -85,7 +110,7 @@ def test_leading_phase_reads_as_a_high_centre():
     tone_run = synthetic_run(12.0, 1.0, 20.0, 0.0, [16] * 4)
     supply_time = np.linspace(0, bank.IDD_WINDOW[1], 2001)
     supply = [np.zeros(2001), np.zeros(2001), np.full(2001, 1.8), np.zeros(2001)]
-    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [16] * 4)
+    result = bank.figures(tone_run, (supply_time, supply), 1.8, 1.8, [16] * 4, reference())
     assert result["phase_250_deg"] == pytest.approx(20.0, abs=0.2)
     assert result["band0_centre_error_pct"] > 10
 
@@ -96,4 +121,5 @@ def test_missing_cal_done_fails():
     supply_time = np.linspace(0, bank.IDD_WINDOW[1], 2001)
     supply = [np.zeros(2001), np.zeros(2001), np.full(2001, 1.8), np.zeros(2001)]
     with pytest.raises(ValueError):
-        bank.figures((time, columns), (supply_time, supply), 1.8, 1.8, [16] * 4)
+        bank.figures((time, columns), (supply_time, supply), 1.8, 1.8, [16] * 4,
+                     reference())
