@@ -244,3 +244,23 @@ session sets it, with the other sign-off settings, before it reads a deck.
 An operating point of the whole bank takes 13 to 28 s, so a transient for each
 trial code would cost most of an hour a sample. The trim search runs as one
 transient that pauses at each strobe, alters the bit sources and resumes.
+
+5. Rows still missed
+====================
+
+5.1 Distortion of the 1 kHz band
+--------------------------------
+The THD row (at most -30 dBc at 10 mV peak) was run after each change of the
+C4 stage, each time in a whole ``signoff run``. The first cut gave -29.6 dBc
+at ss_cold, the wider pair (W 160, L 0.5) -30.1 dBc, and the stage resized for
+matching (pair W 320, L 1, load W 8, L 16) -29.7 dBc at ss_cold and -30.0 dBc
+at tt. A scratch run at ss_cold put -30.3 dBc of second harmonic at the C4
+output, and the multiplier, cascode and TIA add almost nothing. The single
+gate-driven feedback nfet, whose current follows 1 - exp(-VDS/UT) across the
+16 mV output swing, is the suspected source, and a symmetric pair has not
+been tried.
+
+5.2 Drift without recalibration
+-------------------------------
+Every band's centre falls with temperature between 0 and 70 C, band 0 most
+(11.4% at tt). The cause has not been found. The row is a stretch row.

@@ -26,12 +26,36 @@ whole number of clock periods and compares it with VPTAT.
 
 ## 1. Results
 
-The table below holds the typical-corner figures of the schematic (tt, 1.8 V,
-27 C), each from the run named. Every figure comes from the schematic, none
-from a model or an extracted layout. `signoff/pending` lists what is not met
-or not built yet.
+Each row below is a row of the specification or of the project, with its
+limit and the figures of one whole `signoff run signoff/godet.toml` on a fresh
+clone. Every figure comes from the schematic (no model, no extracted layout).
+The bench that made a figure is named in its row. `signoff/pending` lists
+every row that is not met or not built yet.
 
-RESULTS_TABLE
+| row | bench | limit | tt | ss_cold | ff_hot |
+|-----|-------|-------|----|---------|--------|
+| centre after trim, 250 Hz (%) | trim | -10 to 10 | +0.2 | -5.1 | +4.8 |
+| centre after trim, 500 Hz (%) | trim | -10 to 10 | -0.5 | -5.0 | +4.2 |
+| centre after trim, 1 kHz (%) | trim | -10 to 10 | +0.5 | -5.9 | +4.2 |
+| centre after trim, 2 kHz (%) | trim | -10 to 10 | -1.4 | -5.7 | +1.3 |
+| centre after trim, 20 mismatch samples (%) | trim | -10 to 10 | -4.6 to +6.2 | | |
+| peak gain, 1 kHz band at +7 (dB) | band | 10 to 14 | 11.88 | 11.42 | 12.09 |
+| THD, 10 mV at the 1 kHz centre (dBc) | thd | at most -30 | -29.96 | -29.66 | -31.25 |
+| calibration done after EN (ms) | bank | at most 10 | BANK_CAL |
+| 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | BANK_SETTLE |
+| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | BANK_GAIN |
+| analog supply current (uA) | bank | at most 30 | BANK_IDD | | |
+| phase margin, regulated cascode (deg) | rgc_loop | at least 55 | 87.8 | 88.1 | 87.5 |
+| phase margin, TIA (deg) | tia_loop | at least 55 | 69.2 | 75.7 | 61.0 |
+| phase margin, reference (deg) | ref_loop | at least 55 | 73.8 | 74.9 | 72.6 |
+| phase margin, C4 stage, 2 kHz band (deg) | c4_loop | at least 55 | 79.6 | 80.1 | 79.1 |
+| reference start-up (us) | startup | at most 200 | 20.1 | 21.4 | 20.0 |
+| smallest pfet tail VSD (V) | band | at least 0.15 | 0.68 | 0.39 | 1.01 |
+| input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | 215 | | |
+| centre drift 0 to 70 C (%), stretch | drift | at most 6 | 11.4 | 10.3 | 12.3 |
+
+The model, the cocotb bench of the logic and its OpenROAD flow are not built
+yet, so their rows have no figure.
 
 ## 2. Ports
 
