@@ -13,7 +13,8 @@ The table below gives the wall time of each bench at the tt corner, read from
 the run folders of one whole ``signoff run signoff/godet.toml`` on a fresh
 clone (8 cores, every bench and corner sharing them, so a time includes waits
 for a core). It is a benchmark and gates nothing. The whole run, netlisting
-and pytest included, took 27 minutes.
+and pytest included, took 31 minutes, just over the 30-minute aim; the bank
+bench sets the length.
 
 .. list-table::
    :header-rows: 1
@@ -23,37 +24,37 @@ and pytest included, took 27 minutes.
      - Time (s)
      - What runs
    * - band
-     - 10
+     - 12
      - operating point and .ac of the 1 kHz band through the summing path
    * - c4_loop
-     - 5
+     - 6
      - double injection in the 2 kHz C4 stage
    * - rgc_loop
-     - 11
+     - 12
      - double injection in the regulated cascode
    * - tia_loop
-     - 9
+     - 12
      - double injection in the TIA
    * - ref_loop
      - 11
      - double injection in the reference loop
    * - startup
-     - 37
+     - 58
      - supply ramp from 0 V and the reference current's settling
    * - noise
-     - 88
+     - 109
      - .noise of the whole bank, all weights at +7
    * - trim
-     - 147
+     - 156
      - static search of all bands in one paused transient, two .ac sweeps
        (each of the 20 mismatch samples takes about as long)
    * - thd
-     - 286
+     - 335
      - trim, .ac, then a transient at the 1 kHz band's centre
    * - drift
-     - 251
+     - 239
      - trim, then .ac at 0 C and 70 C
    * - bank
-     - 1126
+     - 1300
      - static trim beside an 18 ms transient of the bank with the logic and a
        6.5 ms supply run

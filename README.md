@@ -41,10 +41,12 @@ every row that is not met or not built yet.
 | centre after trim, 20 mismatch samples (%) | trim | -10 to 10 | -4.6 to +6.2 | | |
 | peak gain, 1 kHz band at +7 (dB) | band | 10 to 14 | 11.88 | 11.42 | 12.09 |
 | THD, 10 mV at the 1 kHz centre (dBc) | thd | at most -30 | -29.96 | -29.66 | -31.25 |
-| calibration done after EN (ms) | bank | at most 10 | BANK_CAL |
-| 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | BANK_SETTLE |
-| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | BANK_GAIN |
-| analog supply current (uA) | bank | at most 30 | BANK_IDD | | |
+| calibration done after EN (ms) | bank | at most 10 | 4.55 | 4.55 | 4.55 |
+| 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | 0.15 | 0.18 | 0.04 |
+| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | 11.74 | 11.31 | 12.33 |
+| analog supply current (uA) | bank | at most 30 | 19.3 | | |
+| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | -1.4 | -4.4 | +2.9 |
+| largest code step between logic and static trim | bank | at most 1 | 1 | 0 | 1 |
 | phase margin, regulated cascode (deg) | rgc_loop | at least 55 | 87.8 | 88.1 | 87.5 |
 | phase margin, TIA (deg) | tia_loop | at least 55 | 69.2 | 75.7 | 61.0 |
 | phase margin, reference (deg) | ref_loop | at least 55 | 73.8 | 74.9 | 72.6 |
