@@ -59,6 +59,12 @@ every row that is not met or not built yet.
 The model, the cocotb bench of the logic and its OpenROAD flow are not built
 yet, so their rows have no figure.
 
+The plot below shows VOUT and CAL_DONE of the bank bench at tt in the same run
+(schematic). The band 0 output settles within a few milliseconds after its
+code is found, and the calibration ends 4.55 ms after EN.
+
+![VOUT and CAL_DONE at tt](doc/img/bank_tt.png)
+
 ## 2. Ports
 
 The IP is the analog top `godet_analog` (the bank of `spice/`) and the logic
