@@ -6,7 +6,7 @@ c4_ac -- one band, C4 output over VIN at a fixed code
 
 .param code  = 16
 .param band  = 0
-.param iband = {12.5n * pwr(2, band)}
+.param iband = {100n * pwr(2, band)}
 .param bit4  = {floor(code / 16)}
 .param bit3  = {floor(code / 8) - 2 * floor(code / 16)}
 .param bit2  = {floor(code / 4) - 2 * floor(code / 8)}

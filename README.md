@@ -111,7 +111,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in
 | xschem/ | leaf-cell schematics, written by `scripts/schematics.py` |
 | spice/ | the band (C4, trim DAC, replica) above the leaf cells |
 | rtl/ | calibration sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks of the benches |
+| benches/ | ngspice decks of the benches; c4_ac.sp (one band's response at a fixed code) and cal_dev.sp (the logic's d_cosim link against the comparator and one replica) are development decks run by hand |
 | godet/ | trim search, bench drivers and measurement code |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review, design notes, bench run times |
