@@ -13,8 +13,7 @@ The table below gives the wall time of each bench at the tt corner, read from
 the run folders of one whole ``signoff run signoff/godet.toml`` on a fresh
 clone (8 cores, every bench and corner sharing them, so a time includes waits
 for a core). It is a benchmark and gates nothing. The whole run, netlisting
-and pytest included, took 31 minutes, just over the 30-minute aim; the bank
-bench sets the length.
+and pytest included, took 22.5 minutes. The bank bench sets the length.
 
 .. list-table::
    :header-rows: 1
@@ -24,37 +23,37 @@ bench sets the length.
      - Time (s)
      - What runs
    * - band
-     - 12
+     - 11
      - operating point and .ac of the 1 kHz band through the summing path
    * - c4_loop
-     - 6
+     - 3
      - double injection in the 2 kHz C4 stage
    * - rgc_loop
-     - 12
+     - 8
      - double injection in the regulated cascode
    * - tia_loop
-     - 12
+     - 11
      - double injection in the TIA
    * - ref_loop
-     - 11
+     - 6
      - double injection in the reference loop
    * - startup
-     - 58
+     - 32
      - supply ramp from 0 V and the reference current's settling
    * - noise
-     - 109
+     - 75
      - .noise of the whole bank, all weights at +7
    * - trim
-     - 156
+     - 151
      - static search of all bands in one paused transient, two .ac sweeps
        (each of the 20 mismatch samples takes about as long)
    * - thd
-     - 335
+     - 272
      - trim, .ac, then a transient at the 1 kHz band's centre
    * - drift
-     - 239
+     - 187
      - trim, then .ac at 0 C and 70 C
    * - bank
-     - 1300
+     - 842
      - static trim beside an 18 ms transient of the bank with the logic and a
        6.5 ms supply run
