@@ -218,11 +218,7 @@ class Reference:
 
 
 def static_trim():
-    slots = trim.schedule()
-    bank = trim.open_bank("static_trim", lambda vdd: trim.control_sources(slots, vdd))
-    search = trim.Search(bank, slots)
-    codes, _ = trim.trim_all(search)
-    search.finish()
+    bank, codes = trim.trimmed_bank("static_trim")
     for bit in range(3):
         bank.session.command(f"alter vw0_{bit} dc = {bank.vdd}")
     bank.session.command("ac dec 100 60 1k")

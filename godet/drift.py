@@ -49,14 +49,7 @@ def centres_at(bank, temp_c):
 
 
 def run(session_factory=None):
-    slots = trim.schedule()
-    bank = trim.open_bank("drift", lambda vdd: trim.control_sources(slots, vdd), session_factory)
-    search = trim.Search(bank, slots)
-    codes, _ = trim.trim_all(search)
-    search.finish()
-
-    for band in range(4):
-        bank.set_code(band, codes[band])
+    bank, codes = trim.trimmed_bank("drift", session_factory)
     trimmed = bank.centres()
     cold = centres_at(bank, COLD)
     hot = centres_at(bank, HOT)

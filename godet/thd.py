@@ -68,15 +68,10 @@ def hold_controls(session, vdd):
 
 
 def run(session_factory=None):
-    slots = trim.schedule()
-    bank = trim.open_bank("thd", lambda vdd: trim.control_sources(slots, vdd), session_factory)
-    search = trim.Search(bank, slots)
-    codes, _ = trim.trim_all(search)
-    search.finish()
+    bank, codes = trim.trimmed_bank("thd", session_factory)
 
     session = bank.session
     for band in range(4):
-        bank.set_code(band, codes[band])
         levels = weight_levels(WEIGHT if band == BAND else 0, bank.vdd)
         for bit in range(4):
             session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")

@@ -215,6 +215,17 @@ def open_bank(name, sources, session_factory=None):
     return Bank(session, env["vdd"])
 
 
+def trimmed_bank(name, session_factory=None):
+    """A bank searched by the trim routine, its transient run to the end and
+    every band left at its code."""
+    slots = schedule()
+    bank = open_bank(name, lambda vdd: control_sources(slots, vdd), session_factory)
+    search = Search(bank, slots)
+    codes, _ = trim_all(search)
+    search.finish()
+    return bank, codes
+
+
 def run(session_factory=None):
     slots = schedule()
     bank = open_bank("trim", lambda vdd: control_sources(slots, vdd), session_factory)
