@@ -62,13 +62,11 @@ def analog_bank(vdd, temp_c, sources=None):
     return lines
 
 
-def write(path, root, header, netlist, vdd, temp_c, sources=None, extra=(),
-          options="reltol=1e-4 klu"):
+def write(path, root, header, netlist, vdd, temp_c, sources=None):
     lines = ["* godet analog bank, bench-driven controls", f".include {header}"]
     lines += cell_includes(root, netlist)
     lines += analog_bank(vdd, temp_c, sources)
-    lines += list(extra)
-    lines += [f".options {options}", ".end"]
+    lines += [".options reltol=1e-4 klu", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

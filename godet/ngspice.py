@@ -4,7 +4,6 @@
 
 import ctypes
 import ctypes.util
-import math
 
 import numpy as np
 
@@ -85,9 +84,3 @@ class Session:
             return np.ctypeslib.as_array(item.v_realdata, shape=(item.v_length,)).copy()
         pairs = np.ctypeslib.as_array(item.v_compdata, shape=(item.v_length * 2,)).copy()
         return pairs[0::2] + 1j * pairs[1::2]
-
-    def final(self, name):
-        value = float(self.vector(name)[-1])
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
-        return value
