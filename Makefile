@@ -11,7 +11,7 @@ PYTHON     ?= python3
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl bank test pytest signoff pending clean
+.PHONY: all netlist rtl bank test pytest signoff pending clean
 
 all: netlist rtl
 
@@ -20,9 +20,6 @@ all: netlist rtl
 # ------------------------------------------------------------------------------
 
 netlist: $(NETLISTS)
-
-schematics:
-	$(PYTHON) scripts/schematics.py xschem
 
 # xschem needs a writable ~/.xschem, and memory undo when several run at once
 build/xschem/%.spice: xschem/%.sch

@@ -108,7 +108,7 @@ signed off. `SIGNOFF OPEN` means that every failing item is listed in
 
 | folder | contents |
 |--------|----------|
-| xschem/ | leaf-cell schematics, written by `scripts/schematics.py` |
+| xschem/ | leaf-cell schematics, the source of every leaf cell |
 | spice/ | the band (C4, trim DAC, replica) above the leaf cells |
 | rtl/ | calibration sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks of the benches; c4_ac.sp (one band's response at a fixed code) and cal_dev.sp (the logic's d_cosim link against the comparator and one replica) are development decks run by hand |
