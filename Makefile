@@ -11,7 +11,8 @@ PYTHON     ?= python3
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl bank test pytest signoff pending clean
+.PHONY: all netlist rtl bank test pytest signoff pending clean \
+        recalibration overdrive vptat_sweep crossings mismatch
 
 all: netlist rtl
 
@@ -38,6 +39,38 @@ rtl: build/rtl/godet_cal_cosim.vvp
 build/rtl/godet_cal_cosim.vvp: rtl/godet_cal.sv rtl/godet_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s godet_cal_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI, recorded in doc/sweeps.rst
+# ------------------------------------------------------------------------------
+
+SWEEPS    := sweeps/godet_sweeps.toml
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
+CROSSING_BENCHES := band c4_loop rgc_loop tia_loop ref_loop startup trim
+
+# 20 fixed-seed mismatch samples of the trim at both extreme corners
+mismatch: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) trim --corner ss_cold,ff_hot --samples 20 | tee build/sweeps/mismatch.log
+
+recalibration: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) recal --corner tt | tee build/sweeps/recalibration.log
+
+overdrive: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) overdrive --corner ss_cold,ff_hot | tee build/sweeps/overdrive.log
+
+vptat_sweep: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) vptat_sweep --corner ss_cold,ff_hot | tee build/sweeps/vptat_sweep.log
+
+# every block's shortest bench at the crossings of the supply, temperature and passive ranges
+crossings: all
+	@mkdir -p build/sweeps
+	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) || exit 1; \
+	done | tee build/sweeps/crossings.log
 
 # ------------------------------------------------------------------------------
 # Main job and tests

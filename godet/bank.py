@@ -35,7 +35,19 @@ SELECT   = [f"sel{band}" for band in range(4)]
 # Deck
 # ------------------------------------------------------------------------------
 
-def logic_lines(root, vdd, vddd):
+def enable_pwl(edges, vddd):
+    """EN from (time, level) edges, low from t = 0."""
+    points = ["0 0"]
+    level = 0
+    for time, new in edges:
+        if new == level or (len(points) > 1 and time <= float(points[-1].split()[0])):
+            raise ValueError("EN edges must alternate and rise in time")
+        points += [f"{time:.6e} {level * vddd:g}", f"{time + EDGE:.6e} {new * vddd:g}"]
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def logic_lines(root, vdd, vddd, enable=((ENABLE, 1),)):
     """Icarus behind one input and one output vector, with every output
     rebuffered on VDDA and the comparator rebuffered on VDDD."""
     outputs = list(reversed(TRIM)) + list(reversed(SELECT)) + CONTROLS + ["cal_done"]
@@ -50,7 +62,7 @@ def logic_lines(root, vdd, vddd):
         "rclk clk_src clk_pin 1k",
         f"vrstn rstn_src 0 pwl(0 0 {RESET_END:.3e} 0 {RESET_END + EDGE:.6e} {vddd})",
         "rrstn rstn_src rstn_pin 1k",
-        f"ven en_src 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {vddd})",
+        f"ven en_src 0 {enable_pwl(enable, vddd)}",
         "ren en_src en_pin 1k",
         "xcmp_buf cmp_out 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2",
         "ain [clk_pin rstn_pin en_pin cmp_logic] [clk_d rstn_d en_d cmp_d] to_logic",
@@ -97,14 +109,14 @@ def control_lines(name, stop):
     ]
 
 
-def write(path, env, vddd, name, stop, bands_on):
+def write(path, env, vddd, name, stop, bands_on, enable=((ENABLE, 1),)):
     standard = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                             "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     lines = ["* godet bank with the calibration logic acting", f".include {env['header']}"]
     lines += deck.cell_includes(env["root"], env["netlist"])
     lines.append(f".include {standard}")
     lines += bank_lines(env["vdd"], vddd, env["temp"], bands_on)
-    lines += logic_lines(env["root"], env["vdd"], vddd)
+    lines += logic_lines(env["root"], env["vdd"], vddd, enable)
     lines += [".options reltol=1e-4 klu"]
     lines += control_lines(name, stop)
     lines.append(".end")
@@ -229,8 +241,8 @@ def static_trim():
     return codes, Reference(freq, np.degrees(np.unwrap(np.angle(path))), centre)
 
 
-def start(env, vddd, name, stop, bands_on):
-    write(os.path.join(env["work"], f"{name}.sp"), env, vddd, name, stop, bands_on)
+def start(env, vddd, name, stop, bands_on, enable=((ENABLE, 1),)):
+    write(os.path.join(env["work"], f"{name}.sp"), env, vddd, name, stop, bands_on, enable)
     log = open(os.path.join(env["work"], f"{name}.log"), "w")
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=env["work"], stdout=log,
                             stderr=subprocess.STDOUT)
@@ -245,11 +257,15 @@ def finish(env, name, process):
     return read_bank(os.path.join(env["work"], f"{name}.txt"))
 
 
+def spiceinit(env):
+    with open(os.path.join(env["work"], ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
 def run():
     env = deck.environment()
     vddd = float(os.environ.get("SIGNOFF_VDDD", env["vdd"]))
-    with open(os.path.join(env["work"], ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    spiceinit(env)
 
     # the two bank runs go on while the static trim is searched in this process
     processes = {name: start(env, vddd, name, run["stop"], run["bands_on"])
