@@ -94,3 +94,33 @@ test: all pytest signoff pending
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn band
+# ------------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BAND_LEAVES := build/xschem/godet_c4.spice build/xschem/godet_trim_dac.spice \
+               build/xschem/godet_replica.spice
+
+PYTHON_EXE  ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/godet_band.gds build/band/godet_band.spice
+
+build/layout/godet_band.gds: layout/godet_band.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/godet_band.log 2>&1 \
+	  || { tail -20 build/layout/godet_band.log; exit 1; }
+
+# Generated file: the band and its leaves without the CW wire-load capacitors,
+# which are ideal elements and have no drawn counterpart
+build/band/godet_band.spice: spice/godet_band.spice $(BAND_LEAVES)
+	@mkdir -p $(@D)
+	grep -hv '^C' $^ > $@
+
+layout-png: doc/img/godet_band_layout.png
+
+doc/img/godet_band_layout.png: layout/godet_band_png.py build/layout/godet_band.gds
+	$(PYTHON_EXE) $< build/layout/godet_band.gds $@
