@@ -78,7 +78,11 @@ proc reach {net y} {
 proc track {net y x_end {metal 3}} {
     set x [spine_x $net]
     switch $metal {
-        2 { rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]; via $x $y 2 4 }
+        2 {
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+            centred metal3 $x $y 0.4 0.7
+            via $x $y 2 4
+        }
         3 { rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]; via $x $y 3 4 }
         5 { rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] $x_end [expr {$y + 0.8}]; via $x $y 4 5 }
     }
@@ -89,6 +93,8 @@ proc draw_spine {ports} {
     global spine span
     foreach net [array names spine] {
         lassign $span($net) low high
+        set high [expr {max($high, $low + 0.6)}]
+        set span($net) [list $low $high]
         rect metal4 [expr {$spine($net) - 0.2}] [expr {$low - 0.2}] [expr {$spine($net) + 0.2}] [expr {$high + 0.2}]
     }
     foreach net $ports {
@@ -279,8 +285,8 @@ proc mim_array {units rows} {
         }
         set tops [lsort -unique $tops]
         set bottoms [lsort -unique $bottoms]
-        set channel_y [expr {$y + 0.6}]
-        set cy [expr {$channel_y + [llength $bottoms] * 0.8 + 0.4 + $py / 2}]
+        set channel_y [expr {$y + 1.6}]
+        set cy [expr {$channel_y + [llength $bottoms] * 0.8 + 1.2 + $py / 2}]
 
         set far_top {}
         set far_bottom {}

@@ -1,0 +1,20 @@
+# ==============================================================================
+# godet_band_png.py -- picture of the drawn band
+# ==============================================================================
+
+import os
+
+import pya
+
+gds = globals().get("gds", "build/layout/godet_band.gds")
+png = globals().get("png", "doc/img/godet_band_layout.png")
+lyp = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, lyp if os.path.exists(lyp) else None, True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1400)
