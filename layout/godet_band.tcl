@@ -370,20 +370,20 @@ mim_array {
 }
 
 # ------------------------------------------------------------------------------
-# C4 stage
+# Replica switches
 # ------------------------------------------------------------------------------
 
-# mirror load
-set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
-row VSSA [list $dummy {nfet_01v8 8 16 NM NM VSSA} {nfet_01v8 8 16 VOUT NM VSSA} $dummy]
+row VSSA {
+    {nfet_01v8 0.42 0.5  IREP REP_CHG CREP}
+    {nfet_01v8 0.42 4    IREP CHGB    VSSA}
+    {nfet_01v8 0.42 4    CREP REP_RST VSSA}
+    {nfet_01v8 0.42 4    VREP SEL     CREP}
+    {nfet_01v8 0.42 0.15 CHGB REP_CHG VSSA}
+}
 
-# input pair, ABBA
-set plus  {pfet_01v8 10 1 NM VCM TAIL}
-set minus {pfet_01v8 10 1 VOUT XG TAIL}
-set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
-set fingers [list $dummy]
-for {set k 0} {$k < 16} {incr k} { lappend fingers $plus $minus $minus $plus }
-row TAIL [lappend fingers $dummy]
+# ------------------------------------------------------------------------------
+# C4 stage
+# ------------------------------------------------------------------------------
 
 # power-up switches, each in its own well
 row VOUT {{pfet_01v8_lvt 1 4 X IFB VOUT}}
@@ -401,17 +401,17 @@ for {set r 0} {$r < 7} {incr r} {
     row VSSA [lappend fingers $copy $copy $copy $dummy]
 }
 
-# ------------------------------------------------------------------------------
-# Replica switches
-# ------------------------------------------------------------------------------
+# input pair, ABBA
+set plus  {pfet_01v8 10 1 NM VCM TAIL}
+set minus {pfet_01v8 10 1 VOUT XG TAIL}
+set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
+set fingers [list $dummy]
+for {set k 0} {$k < 16} {incr k} { lappend fingers $plus $minus $minus $plus }
+row TAIL [lappend fingers $dummy]
 
-row VSSA {
-    {nfet_01v8 0.42 0.5  IREP REP_CHG CREP}
-    {nfet_01v8 0.42 4    IREP CHGB    VSSA}
-    {nfet_01v8 0.42 4    CREP REP_RST VSSA}
-    {nfet_01v8 0.42 4    VREP SEL     CREP}
-    {nfet_01v8 0.42 0.15 CHGB REP_CHG VSSA}
-}
+# mirror load
+set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
+row VSSA [list $dummy {nfet_01v8 8 16 NM NM VSSA} {nfet_01v8 8 16 VOUT NM VSSA} $dummy]
 
 # ------------------------------------------------------------------------------
 # Trim DAC
