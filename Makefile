@@ -109,10 +109,12 @@ PYTHON_EXE  ?= python3
 
 layout: build/layout/godet_band.gds build/band/godet_band.spice
 
+# Magic exits with 0 after a script error, so the GDS itself is the test
 build/layout/godet_band.gds: layout/godet_band.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/godet_band.log 2>&1 \
-	  || { tail -20 build/layout/godet_band.log; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/godet_band.log 2>&1
+	@test -s $@ || { grep -A5 -i error build/layout/godet_band.log; exit 1; }
 
 # Generated file: the band and its leaves without the CW wire-load capacitors,
 # which are ideal elements and have no drawn counterpart

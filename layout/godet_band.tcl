@@ -151,9 +151,9 @@ proc device {model w l} {
     return $made($key)
 }
 
-proc place {cell x y} {
+proc place {cell x y {flip 0}} {
     box values [i $x] [i $y] [i $x] [i $y]
-    getcell $cell
+    if {$flip} { getcell $cell v } else { getcell $cell }
 }
 
 # ------------------------------------------------------------------------------
@@ -180,71 +180,81 @@ proc ring {x1 y1 x2 y2 kind} {
 # ------------------------------------------------------------------------------
 # Each device is {model w l drain gate source}, or {model w l top bottom} for
 # a resistor. Gates and resistor tops go to m3 tracks above the ring, sources,
-# drains, resistor bottoms and the body to tracks below it.
+# drains, resistor bottoms and the body to tracks below it. A row of two lines
+# has its lower line upside down, and both lines share one channel for
+# sources and drains inside the ring.
 
 set y 0.0
 
-proc row {body devices} {
+proc row {body args} {
     global y gap clearance ring_band row_space left pitch
-    set well [expr {[string match pfet* [lindex $devices 0 0]] ? "n" : "p"}]
+    set well [expr {[string match pfet* [lindex $args 0 0 0]] ? "n" : "p"}]
+    set two [expr {[llength $args] == 2}]
+    set diffusion [expr {$two ? 1 : 0}]
+    set flips     [expr {$two ? {1 0} : {0}}]
 
-    # cells and their nets
-    set upper {}
-    set lower [list $body]
-    set height 0
-    foreach dev $devices {
-        lassign [device {*}[lrange $dev 0 2]] cell width tall
-        set height [expr {max($height, $tall)}]
-        if {[llength $dev] == 5} {
-            lappend upper [lindex $dev 3]
-            lappend lower [lindex $dev 4]
-        } else {
-            lappend upper [lindex $dev 4]
-            lappend lower [lindex $dev 3] [lindex $dev 5]
+    # channel of each net: 0 below the ring, 1 between the lines, 2 above
+    set nets [dict create 0 {} 1 {} 2 {}]
+    dict lappend nets $diffusion $body
+    set heights {}
+    foreach line $args flip $flips {
+        set gates [expr {$flip ? 0 : 2}]
+        set height 0
+        foreach dev $line {
+            lassign [device {*}[lrange $dev 0 2]] cell width tall
+            set height [expr {max($height, $tall)}]
+            set channels [expr {[llength $dev] == 5 ? [list $gates $diffusion] : [list $diffusion $gates $diffusion]}]
+            foreach net [lrange $dev 3 end] channel $channels { dict lappend nets $channel $net }
         }
+        lappend heights $height
     }
-    set upper [lsort -unique $upper]
-    set lower [lsort -unique $lower]
+    foreach channel {0 1 2} { dict set nets $channel [lsort -unique [dict get $nets $channel]] }
 
-    # bottom channel, ring, devices, top channel
-    set lower_y [expr {$y + 0.6}]
-    set ring_y1 [expr {$lower_y + [llength $lower] * $pitch}]
-    set cell_y  [expr {$ring_y1 + $ring_band + $clearance}]
-    set ring_y2 [expr {$cell_y + $height + $clearance + $ring_band}]
-    set upper_y [expr {$ring_y2 + 0.8}]
+    # heights: channel, ring, line, channel, line, ring, channel
+    set track(0) [expr {$y + 0.6}]
+    set ring_y1  [expr {$track(0) + [llength [dict get $nets 0]] * $pitch}]
+    set base(0)  [expr {$ring_y1 + $ring_band + $clearance}]
+    set inner    [expr {$base(0) + [lindex $heights 0]}]
+    if {$two} {
+        set track(1) [expr {$inner + 0.8}]
+        set base(1)  [expr {$track(1) + [llength [dict get $nets 1]] * $pitch + 0.4}]
+        set inner    [expr {$base(1) + [lindex $heights 1]}]
+    }
+    set ring_y2  [expr {$inner + $clearance + $ring_band}]
+    set track(2) [expr {$ring_y2 + 0.8}]
 
-    set x [expr {$left + $ring_band + $clearance}]
+    # devices and their stubs; an upper line is shifted by half a cell so
+    # that its stubs miss those of the lower line
     set ends {}
-    foreach dev $devices {
-        lassign [device {*}[lrange $dev 0 2]] cell width tall pins
-        place $cell $x $cell_y
-        if {[llength $dev] == 5} {
-            set nets [lrange $dev 3 4]
-            set sides {up down}
-        } else {
-            set nets [lrange $dev 3 5]
-            set sides {down up down}
-        }
-        foreach pin $pins net $nets side $sides {
-            lassign $pin px py
-            set px [expr {$x + $px}]
-            set py [expr {$cell_y + $py}]
-            if {$side eq "up"} {
-                set ty [expr {$upper_y + [lsearch $upper $net] * $pitch}]
-                via $px $py 1 2 0.32 0.26
-            } else {
-                set ty [expr {$lower_y + [lsearch $lower $net] * $pitch}]
-                via $px $py 1 2 0.26 0.32
+    set x_end $left
+    set index 0
+    foreach line $args flip $flips {
+        set x [expr {$left + $ring_band + $clearance}]
+        if {$index == 1} { set x [expr {$x + round([lindex [device {*}[lrange [lindex $line 0] 0 2]] 1] * 100) / 200.0}] }
+        set gates [expr {$flip ? 0 : 2}]
+        foreach dev $line {
+            lassign [device {*}[lrange $dev 0 2]] cell width tall pins
+            place $cell $x $base($index) $flip
+            set channels [expr {[llength $dev] == 5 ? [list $gates $diffusion] : [list $diffusion $gates $diffusion]}]
+            foreach pin $pins net [lrange $dev 3 end] channel $channels {
+                lassign $pin px py
+                if {$flip} { set py [expr {$tall - $py}] }
+                set px [expr {$x + $px}]
+                set py [expr {$base($index) + $py}]
+                set ty [expr {$track($channel) + [lsearch [dict get $nets $channel] $net] * $pitch}]
+                if {$channel == $diffusion} { via $px $py 1 2 0.26 0.32 } else { via $px $py 1 2 0.32 0.26 }
+                rect m2 [expr {$px - 0.1}] [expr {min($py, $ty)}] [expr {$px + 0.1}] [expr {max($py, $ty)}]
+                via $px $ty 2 3 0.32 0.4
+                set far $px
+                if {[dict exists $ends $net/$channel]} { set far [expr {max($far, [lindex [dict get $ends $net/$channel] 1])}] }
+                dict set ends $net/$channel [list $ty $far]
             }
-            rect m2 [expr {$px - 0.1}] [expr {min($py, $ty)}] [expr {$px + 0.1}] [expr {max($py, $ty)}]
-            via $px $ty 2 3 0.32 0.4
-            set far $px
-            if {[dict exists $ends $net/$side]} { set far [expr {max($far, [lindex [dict get $ends $net/$side] 1])}] }
-            dict set ends $net/$side [list $ty $far]
+            set x [expr {$x + $width + $gap}]
         }
-        set x [expr {$x + $width + $gap}]
+        set x_end [expr {max($x_end, $x - $gap)}]
+        incr index
     }
-    set x2 [expr {$x - $gap + $clearance + $ring_band}]
+    set x2 [expr {$x_end + $clearance + $ring_band}]
 
     # ring, well and body strap
     ring $left $ring_y1 $x2 $ring_y2 $well
@@ -252,18 +262,22 @@ proc row {body devices} {
         rect nwell [expr {$left - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$ring_y2 + 0.4}]
     }
     set bx [expr {$left + $ring_band / 2}]
-    set by [expr {$lower_y + [lsearch $lower $body] * $pitch}]
-    via $bx [expr {$ring_y1 + $ring_band / 2}] 1 2 0.26 0.32
-    rect m2 [expr {$bx - 0.1}] $by [expr {$bx + 0.1}] [expr {$ring_y1 + $ring_band / 2}]
+    set by [expr {$track($diffusion) + [lsearch [dict get $nets $diffusion] $body] * $pitch}]
+    if {$two} {
+        via $bx $by 1 2 0.26 0.32
+    } else {
+        via $bx [expr {$ring_y1 + $ring_band / 2}] 1 2 0.26 0.32
+        rect m2 [expr {$bx - 0.1}] $by [expr {$bx + 0.1}] [expr {$ring_y1 + $ring_band / 2}]
+    }
     via $bx $by 2 3 0.32 0.4
-    if {![dict exists $ends $body/down]} { dict set ends $body/down [list $by $bx] }
+    if {![dict exists $ends $body/$diffusion]} { dict set ends $body/$diffusion [list $by $bx] }
 
     # tracks, each as far as its last stub
     dict for {key end} $ends {
         lassign $end ty far
         track [lindex [split $key /] 0] $ty [expr {$far + 0.2}]
     }
-    set y [expr {$upper_y + [llength $upper] * $pitch + $row_space}]
+    set y [expr {$track(2) + [llength [dict get $nets 2]] * $pitch + $row_space}]
 }
 
 # ------------------------------------------------------------------------------
@@ -455,16 +469,18 @@ lassign [interleave {
     FK 30  F0 1  F1 2  F2 4   F3 8   F4 16
     RK 118 R0 4  R1 8  R2 16  R3 32  R4 64  RH 2
 }] first middle
-set per_row 31
+set per_row 23
 set dummy {pfet_01v8 7.5 10.6 VDDA VDDA VDDA}
-set line [concat $first [lrepeat 3 -] $middle [lrepeat 3 -] [lreverse $first]]
+set line [concat $first - $middle - [lreverse $first]]
+set lines {}
 for {set k 0} {$k < [llength $line]} {incr k $per_row} {
     set fingers [list $dummy]
     foreach drain [lrange $line $k [expr {$k + $per_row - 1}]] {
         lappend fingers [expr {$drain eq "-" ? $dummy : [list pfet_01v8 7.5 10.6 $drain IBAND VDDA]}]
     }
-    row VDDA [lappend fingers $dummy]
+    lappend lines [lappend fingers $dummy]
 }
+foreach {lower upper} $lines { row VDDA $lower $upper }
 
 # ------------------------------------------------------------------------------
 # Spine, ports and output
