@@ -103,8 +103,6 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BAND_LEAVES := build/xschem/godet_c4.spice build/xschem/godet_trim_dac.spice \
                build/xschem/godet_replica.spice
 
-PYTHON_EXE  ?= python3
-
 .PHONY: layout layout-png
 
 layout: build/layout/godet_band.gds build/band/godet_band.spice
@@ -125,4 +123,4 @@ build/band/godet_band.spice: spice/godet_band.spice $(BAND_LEAVES)
 layout-png: doc/img/godet_band_layout.png
 
 doc/img/godet_band_layout.png: layout/godet_band_png.py build/layout/godet_band.gds
-	$(PYTHON_EXE) $< build/layout/godet_band.gds $@
+	klayout -zz -r $< -rd gds=build/layout/godet_band.gds -rd png=$@

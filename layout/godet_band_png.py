@@ -14,7 +14,10 @@ view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.load_layout(gds, lyp if os.path.exists(lyp) else None, True)
+if os.path.exists(lyp):
+    view.load_layout(gds, lyp, True)
+else:
+    view.load_layout(gds, True)
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, 900, 1400)
