@@ -4,6 +4,7 @@ noise -- four bands at code 16 and full weight, input-referred noise
 * noise.sp -- input-referred noise of the whole bank
 * ==============================================================================
 
+.include $ROOT/spice/godet_band.spice
 .include $ROOT/spice/godet_analog.spice
 
 * ------------------------------------------------------------------------------

@@ -8,6 +8,7 @@ PERIOD = 1.0 / 32768.0
 BITS   = 5
 LEAVES = ("godet_ref", "godet_c4", "godet_trim_dac", "godet_replica",
           "godet_comp", "godet_mult", "godet_rgc", "godet_tia")
+BAND_LEAVES = ("godet_c4", "godet_trim_dac", "godet_replica")
 
 
 def vptat(temp_c):
@@ -16,15 +17,20 @@ def vptat(temp_c):
 
 def cell_includes(root, netlist):
     """The sign-off netlist holds the bench's own cell; the other leaves come
-    from the same schematic netlists that sign-off reads."""
-    text = open(netlist).read()
+    from the same schematic netlists that sign-off reads. Where the netlist
+    holds the drawn band, its leaves and the band's SPICE are left out."""
+    text = open(netlist).read().lower()
+    drawn = ".subckt godet_band " in text
     lines = [f".include {netlist}"]
     for cell in LEAVES:
-        if f".subckt {cell} " not in text:
-            path = os.path.join(root, "build", "xschem", f"{cell}.spice")
-            if not os.path.exists(path):
-                raise FileNotFoundError(path)
-            lines.append(f".include {path}")
+        if f".subckt {cell} " in text or (drawn and cell in BAND_LEAVES):
+            continue
+        path = os.path.join(root, "build", "xschem", f"{cell}.spice")
+        if not os.path.exists(path):
+            raise FileNotFoundError(path)
+        lines.append(f".include {path}")
+    if not drawn:
+        lines.append(f".include {os.path.join(root, 'spice', 'godet_band.spice')}")
     lines.append(f".include {os.path.join(root, 'spice', 'godet_analog.spice')}")
     return lines
 

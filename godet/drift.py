@@ -7,7 +7,7 @@ import sys
 
 from godet import deck, trim
 from godet.deck import vptat
-from godet.trim import LABELS
+from godet.trim import LABELS, worst
 
 COLD = 0.0
 HOT  = 70.0
@@ -28,13 +28,6 @@ def drift_pct(cold, hot, trimmed):
             raise ValueError(f"centre frequencies must be positive, got {values}")
         drifts.append(100.0 * (values[1] - values[0]) / values[2])
     return drifts
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    if not values:
-        raise ValueError("no values")
-    return max(values, key=abs)
 
 
 # ------------------------------------------------------------------------------

@@ -64,6 +64,13 @@ def error_pct(measured, target):
     return 100.0 * (measured / target - 1.0)
 
 
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
 class Bank:
     """Trial codes by alter on the bit sources of one live session, never reset."""
 

@@ -2,8 +2,6 @@
 * godet_analog.spice -- the four-band bank, analog top
 * ==============================================================================
 
-.include godet_band.spice
-
 .subckt godet_analog VDDA VSSA VIN VPTAT VOUT W0_3 W0_2 W0_1 W0_0 W1_3 W1_2
 + W1_1 W1_0 W2_3 W2_2 W2_1 W2_0 W3_3 W3_2 W3_1 W3_0 TRIM19 TRIM18 TRIM17
 + TRIM16 TRIM15 TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from godet import drift, thd, tone, trim
+from godet import drift, thd, tone, trim, trim_drawn
 
 VDD = 1.8
 
@@ -127,7 +127,7 @@ def test_drift_sign_follows_hot_minus_cold():
     ([1.0, 2.0, -0.5, 0.2], 2.0),
 ])
 def test_worst_drift_by_magnitude_in_either_order(values, expected):
-    assert drift.worst(values) == expected
+    assert trim.worst(values) == expected
 
 
 @pytest.mark.parametrize("cold, hot, trimmed", [
@@ -145,7 +145,7 @@ def test_drift_rejects_missing_or_garbled_centres(cold, hot, trimmed):
 
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
-        drift.worst([])
+        trim.worst([])
 
 
 # ------------------------------------------------------------------------------
@@ -293,3 +293,23 @@ def test_drift_flow_measures_cold_and_hot(monkeypatch, tempco, worst_band):
     assert figures["f0_drift_pct"] == pytest.approx(abs(expected[worst_band]), abs=0.05)
     assert session.temp == 70.0
     assert session.vptat == pytest.approx(trim.vptat(70.0), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Drawn band: worst band setting
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors, expected", [
+    ((1.5, -7.2, 3.0, 6.9), -7.2),
+    ((6.9, 3.0, -7.2, 1.5), -7.2),
+    ((-2.0, 4.1, -4.0, 0.0), 4.1),
+    ((0.0, -4.0, 4.1, -2.0), 4.1),
+])
+def test_drawn_worst_keeps_sign_in_either_order(errors, expected):
+    figures = {f"f0_error_{label}_pct": value for label, value in zip(trim.LABELS, errors)}
+    assert trim_drawn.worst_figures(figures)["f0_error_worst_pct"] == expected
+
+
+def test_drawn_worst_needs_every_band():
+    with pytest.raises(KeyError):
+        trim_drawn.worst_figures({"f0_error_250_pct": 1.0})
