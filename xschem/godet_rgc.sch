@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=l1}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l14 lab=VG}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=IBIAS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MNA W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MNA[3:0] W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l18 lab=n1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=VDDA}
-T {0.125 uA into the sink diode} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MNB W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.5 uA into the sink diodes, four stacked pairs} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MNB[3:0] W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=n1}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 lab=IBIAS}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MND W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MND[3:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=NB}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=VSSA}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=NB}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=VSSA}
-T {sink diode unit} 40 340 0 0 0.2 0.2 {}
+T {four sink diodes, so the sink mirror is 10:1; at 40:1 this diode gave 59% of the output noise} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MSNK[39:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
