@@ -5,7 +5,9 @@ c4_loop -- C4 stage loop gain by double injection, 2 kHz band
 * ==============================================================================
 
 .param code  = 16
-.param iband = 100n
+.param iband = 800n
+
+.include $ROOT/spice/godet_band.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, reference outputs and static logic
@@ -22,28 +24,29 @@ vd1      d1       0        0
 vd0      d0       0        0
 vrep_on  rep_on   0        0
 vhalf    rep_half 0        0
+vrst     rep_rst  0        {vdd}
+vchg     rep_chg  0        0
+vsel     sel      0        0
 
 * ------------------------------------------------------------------------------
-* Stage, its DAC and loads
+* Band and its load
 * ------------------------------------------------------------------------------
 
 vin_src  vin_src  0        0.55
 rin      vin_src  vin      1k
-xc4      vin vout vcm tail ifb vdda 0 godet_c4
-xdac     vdda 0 iband d4 d3 d2 d1 d0 rep_on rep_half tail ifb irep godet_trim_dac
-rrep     irep     0        100k
+xband    vin vcm iband d4 d3 d2 d1 d0 rep_on rep_half rep_rst rep_chg sel vrep vout vdda 0 godet_band
 cmult    vout     0        40f
 
 * Injection across the stage's break resistor between the floating node and
 * the inverting gate. Top-level names reach the flattened internal nodes.
-vinj     xc4.xg   xc4.x    dc 0 ac 1
-iinj     0        xc4.x    dc 0 ac 0
+vinj     xband.xc4.xg xband.xc4.x dc 0 ac 1
+iinj     0        xband.xc4.x dc 0 ac 0
 
 .control
 set num_threads=1
-save xc4.x xc4.xg vinj#branch
+save xband.xc4.x xband.xc4.xg vinj#branch
 ac dec 50 1 100meg
-let tv = -v(xc4.x) / v(xc4.xg)
+let tv = -v(xband.xc4.x) / v(xband.xc4.xg)
 
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
