@@ -182,6 +182,17 @@ output the bank output was in antiphase with VIN for a positive weight. The
 multiplier's inputs are crossed in the bank (VIN pin at VCM, VREF pin at the
 C4 output), which puts the output in phase with VIN at the band centre.
 
+2.7 Noise of the summing path
+-----------------------------
+In .noise of the whole bank with every weight at +7 (bench noise at tt), the
+regulated cascode's sink diode gave 59% of the output noise power, and the
+input-referred noise was 215 uVrms against the 200 uVrms stretch row. The
+diode fed a 40:1 mirror, so its own noise current reached the summing node 40
+times over. The branch now runs 0.5 uA through four diodes, which makes the
+mirror 10:1 at the same current density and costs 0.375 uA. The same bench
+gives 151 uVrms, and the cascode loop keeps 88 degrees of phase margin at
+every corner.
+
 3. Calibration
 ==============
 
@@ -245,6 +256,14 @@ An operating point of the whole bank takes 13 to 28 s, so a transient for each
 trial code would cost most of an hour a sample. The trim search runs as one
 transient that pauses at each strobe, alters the bit sources and resumes.
 
+4.4 Loop bench current
+----------------------
+The c4_loop bench kept the 100 nA input current of the first cut after the
+band currents were raised eightfold (1.12), so the row that names the 2 kHz
+band measured a stage biased like band 0. The bench now drives 800 nA through
+the band cell, whose loop-break nodes it reaches by their schematic names in
+the drawn band too. The margin is 77 to 79 degrees at the three corners.
+
 5. Rows still missed
 ====================
 
@@ -264,3 +283,31 @@ been tried.
 -------------------------------
 Every band's centre falls with temperature between 0 and 70 C, band 0 most
 (11.4% at tt). The cause has not been found. The row is a stretch row.
+
+6. Bank waveform
+================
+
+6.1 Band 0 leaving its power-up reset
+-------------------------------------
+In the bank bench at tt, VOUT dips about 60 mV near 1.4 ms and then overshoots
+by about 130 mV before it settles by 5 ms. A run with the tone removed shows
+the cause. Band 0's feedback bias line IFB, which charges the gates of the 48
+copies from the feedback array's 1 to 2 nA, reaches 0.4 V only at 1.4 ms and
+its final 0.94 V at 2.8 ms, while the C4 stage's mirror node settles by
+1.5 ms. The power-up switches on IFB release the stage over the same time, so
+the C4 output of band 0 moves by about 90 mV between 1.4 and 2.8 ms and then
+returns with the band's high-pass time constant of about 1.3 ms. The trial
+codes of band 0 add steps of a few millivolts only: a band-level step from
+code 16 to 24 moved the C4 output by 2 mV. The output is settled well before
+the 10 ms check (0.15% at tt).
+
+6.2 Glitch when CAL_DONE rises
+------------------------------
+VOUT jumps by 4 mV for about 5 us when CAL_DONE rises. At that edge CMP_EN
+falls and the comparator's bias switch opens, so the drain of the comparator's
+sink in the reference falls from 0.75 V to 0.03 V within nanoseconds. Its
+gate-drain capacitance pulls the shared gate line NBH of the multiplier,
+cascode, TIA and comparator sinks down by 5.3 mV, and every bias on that line
+dips until the line recovers. The glitch is far outside the audio band and
+is left as it is.
+
