@@ -22,7 +22,8 @@ set clearance  0.8     ;# device to guard ring
 set gap        0.6     ;# between devices in a row
 set row_space  1.2
 set left       2.0     ;# rows start here, the spine lies at negative x
-set wide_nets  {X VOUT CREP VSSA}
+set row_right  ""      ;# when set, rows end here instead
+set wide_nets  {VCM VSSA}
 
 # Magic's internal unit is 5 nm
 proc i {um} { return [expr {round($um * 200)}] }
@@ -50,12 +51,18 @@ proc via {x y from to {w 0.4} {h 0.4}} {
 }
 
 # ------------------------------------------------------------------------------
-# Spine: one m4 line for each net, left of the rows
+# Spine and risers
 # ------------------------------------------------------------------------------
+# Nets that leave the band, and the DAC's long lines, run on one m4 line each
+# left of the rows. A sensitive net instead ends on a short m4 riser next to
+# its devices; the region dict names the riser of each such net for the rows
+# being drawn.
 
 set spine_edge 0.0
-array set spine {}
-array set span  {}
+set region     {}
+array set spine  {}
+array set riser  {}
+array set span   {}
 
 proc spine_x {net} {
     global spine spine_edge pitch wide_slot wide_nets
@@ -67,39 +74,96 @@ proc spine_x {net} {
     return $spine($net)
 }
 
-proc reach {net y} {
-    global span
-    if {![info exists span($net)]} { set span($net) [list $y $y] }
-    lassign $span($net) low high
-    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+proc riser {name x} {
+    global riser
+    set riser($name) $x
 }
 
-# A horizontal track from the spine to x_end, on m2, m3 or m5
-proc track {net y x_end {metal 3}} {
-    set x [spine_x $net]
+proc riser_x {name} {
+    global riser
+    return $riser($name)
+}
+
+proc reach {name y} {
+    global span
+    if {![info exists span($name)]} { set span($name) [list $y $y] }
+    lassign $span($name) low high
+    set span($name) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+# Riser of a net in the current region, or "" for the spine
+proc ends_at {net} {
+    global region
+    if {[dict exists $region $net]} { return [dict get $region $net] }
+    return ""
+}
+
+proc end_x {net} {
+    global riser
+    set name [ends_at $net]
+    if {$name eq ""} { return [spine_x $net] }
+    return $riser($name)
+}
+
+# A horizontal track on m2, m3 or m5 over the stubs from near to far, and on
+# to the net's riser or spine line
+proc track {net y near far {metal 3}} {
+    global riser
+    set name [ends_at $net]
+    if {$name eq ""} {
+        set x [spine_x $net]
+        set a $x
+        set b $far
+        set name $net
+    } else {
+        set x $riser($name)
+        set a [expr {min($near, $x - 0.4)}]
+        set b [expr {max($far, $x + 0.4)}]
+    }
     switch $metal {
         2 {
-            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+            rect metal2 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}]
             centred metal3 $x $y 0.4 0.7
             via $x $y 2 4
         }
-        3 { rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]; via $x $y 3 4 }
-        5 { rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] $x_end [expr {$y + 0.8}]; via $x $y 4 5 }
+        3 {
+            rect metal3 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}]
+            via $x $y 3 4
+        }
+        5 {
+            rect metal5 [expr {$a - 0.8}] [expr {$y - 0.8}] [expr {$b + 0.8}] [expr {$y + 0.8}]
+            via $x $y 4 5
+        }
     }
-    reach $net $y
+    reach $name $y
 }
 
-proc draw_spine {ports} {
-    global spine span
-    foreach net [array names spine] {
-        lassign $span($net) low high
+# An m5 link from a spine line to a riser of the same net
+proc bridge {net name y} {
+    global riser
+    set x [spine_x $net]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$riser($name) + 0.8}] [expr {$y + 0.8}]
+    via $x $y 4 5
+    via $riser($name) $y 4 5
+    reach $net $y
+    reach $name $y
+}
+
+proc draw_lines {ports} {
+    global spine riser span
+    set lines {}
+    foreach net [array names spine] { lappend lines $net $spine($net) }
+    foreach name [array names riser] { if {[info exists span($name)]} { lappend lines $name $riser($name) } }
+    foreach {name x} $lines {
+        lassign $span($name) low high
         set high [expr {max($high, $low + 0.6)}]
-        set span($net) [list $low $high]
-        rect metal4 [expr {$spine($net) - 0.2}] [expr {$low - 0.2}] [expr {$spine($net) + 0.2}] [expr {$high + 0.2}]
+        set span($name) [list $low $high]
+        rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     }
     foreach net $ports {
+        set x [expr {[info exists spine($net)] ? $spine($net) : $riser($net)}]
         lassign $span($net) low high
-        centred metal4 $spine($net) [expr {$high - 0.1}] 0.4 0.2
+        centred metal4 $x [expr {$high - 0.1}] 0.4 0.2
         label $net c metal4
     }
 }
@@ -119,10 +183,12 @@ proc measure {layers x1 y1 x2 y2} {
     return [list [u [expr {($a + $c) / 2}]] [u [expr {($b + $d) / 2}]]]
 }
 
-# Returns {cell width height terminals}; terminals are {x y} from the lower left
-proc device {model w l} {
+# Returns {cell width height terminals}; each terminal is {role x y} from the
+# lower left, with role d, g or s for a transistor (sources on the even
+# contact strips from the left), t or b for a resistor or capacitor
+proc device {model w l {nf 1}} {
     global made top
-    set key $model/$w/$l
+    set key $model/$w/$l/$nf
     if {[info exists made($key)]} { return $made($key) }
     load scratch[array size made]
     box values 0 0 0 0
@@ -131,24 +197,45 @@ proc device {model w l} {
     } elseif {[string match cap_* $model]} {
         magic::gencell sky130::sky130_fd_pr__$model c w $w l $l
     } else {
-        magic::gencell sky130::sky130_fd_pr__$model m w $w l $l nf 1 guard 0 botc 0
+        magic::gencell sky130::sky130_fd_pr__$model m w $w l $l nf $nf guard 0 botc 0
     }
     set cell [cellname list self]
     load scratch[array size made]
     select top cell
     lassign [box values] x1 y1 x2 y2
-    set mid [expr {($x1 + $x2) / 2}]
     set half [expr {($y1 + $y2) / 2}]
     if {[string match res_* $model]} {
-        set pins [list [measure xpc $x1 $half $x2 $y2] [measure xpc $x1 $y1 $x2 $half]]
+        set pins [list [list t {*}[measure xpc $x1 $half $x2 $y2]] [list b {*}[measure xpc $x1 $y1 $x2 $half]]]
     } elseif {[string match cap_* $model]} {
-        set pins [list [measure mimcap $x1 $y1 $x2 $y2] [measure m3 $x1 $y1 $x2 $y2]]
+        set pins [list [list t {*}[measure mimcap $x1 $y1 $x2 $y2]] [list b {*}[measure m3 $x1 $y1 $x2 $y2]]]
     } else {
-        set pins [list [measure ndc,pdc $mid $y1 $x2 $y2] [measure pc $x1 $y1 $x2 $y2] [measure ndc,pdc $x1 $y1 $mid $y2]]
+        set slice [expr {($x2 - $x1) / (2 * $nf)}]
+        lassign [measure ndc,pdc $x1 $y1 [expr {$x1 + $slice}] $y2] first sy
+        lassign [measure ndc,pdc [expr {$x2 - $slice}] $y1 $x2 $y2] last
+        lassign [measure pc $x1 $y1 $x2 $y2] - gy
+        set step [expr {($last - $first) / $nf}]
+        set pins {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend pins [list [expr {$k % 2 ? "d" : "s"}] [expr {$first + $k * $step}] $sy]
+            if {$k < $nf} { lappend pins [list g [expr {$first + ($k + 0.5) * $step}] $gy] }
+        }
     }
     load $top
     set made($key) [list $cell [u [expr {$x2 - $x1}]] [u [expr {$y2 - $y1}]] $pins]
     return $made($key)
+}
+
+# Cell of one device entry: {model w l drain gate source ?fingers?} or
+# {model w l top bottom}
+proc cell_of {dev} {
+    if {[string match {[rc][ea][sp]_*} [lindex $dev 0]]} { return [device {*}[lrange $dev 0 2]] }
+    return [device {*}[lrange $dev 0 2] [expr {[llength $dev] > 6 ? [lindex $dev 6] : 1}]]
+}
+
+# Net of a terminal role
+proc net_of {dev role} {
+    set index [dict get {d 3 g 4 s 5 t 3 b 4} $role]
+    return [lindex $dev $index]
 }
 
 proc place {cell x y {flip 0}} {
@@ -178,16 +265,21 @@ proc ring {x1 y1 x2 y2 kind} {
 # ------------------------------------------------------------------------------
 # Row of devices in one guard ring
 # ------------------------------------------------------------------------------
-# Each device is {model w l drain gate source}, or {model w l top bottom} for
-# a resistor. Gates and resistor tops go to m3 tracks above the ring, sources,
-# drains, resistor bottoms and the body to tracks below it. A row of two lines
-# has its lower line upside down, and both lines share one channel for
-# sources and drains inside the ring.
+# Each device is {model w l drain gate source ?fingers?}, or {model w l top
+# bottom} for a resistor. Gates and resistor tops go to m3 tracks above the
+# ring, sources, drains, resistor bottoms and the body to tracks below it. A
+# row of two lines has its lower line upside down, and both lines share one
+# channel for sources and drains inside the ring. The row starts at left, or
+# ends at row_right when that is set.
 
 set y 0.0
 
+proc half_cell {line} {
+    return [expr {round([lindex [cell_of [lindex $line 0]] 1] * 100) / 200.0}]
+}
+
 proc row {body args} {
-    global y gap clearance ring_band row_space left pitch
+    global y gap clearance ring_band row_space left row_right pitch
     set well [expr {[string match pfet* [lindex $args 0 0 0]] ? "n" : "p"}]
     set two [expr {[llength $args] == 2}]
     set diffusion [expr {$two ? 1 : 0}]
@@ -197,18 +289,29 @@ proc row {body args} {
     set nets [dict create 0 {} 1 {} 2 {}]
     dict lappend nets $diffusion $body
     set heights {}
+    set width 0
+    set index 0
     foreach line $args flip $flips {
         set gates [expr {$flip ? 0 : 2}]
         set height 0
+        set length [expr {$index == 1 ? [half_cell $line] - $gap : -$gap}]
         foreach dev $line {
-            lassign [device {*}[lrange $dev 0 2]] cell width tall
+            lassign [cell_of $dev] cell w tall pins
             set height [expr {max($height, $tall)}]
-            set channels [expr {[llength $dev] == 5 ? [list $gates $diffusion] : [list $diffusion $gates $diffusion]}]
-            foreach net [lrange $dev 3 end] channel $channels { dict lappend nets $channel $net }
+            set length [expr {$length + $w + $gap}]
+            foreach pin $pins {
+                set role [lindex $pin 0]
+                dict lappend nets [expr {$role in {g t} ? $gates : $diffusion}] [net_of $dev $role]
+            }
         }
         lappend heights $height
+        set width [expr {max($width, $length)}]
+        incr index
     }
     foreach channel {0 1 2} { dict set nets $channel [lsort -unique [dict get $nets $channel]] }
+    set inside [expr {$ring_band + $clearance}]
+    set x1 [expr {$row_right eq "" ? $left : $row_right - $width - 2 * $inside}]
+    set x2 [expr {$x1 + $width + 2 * $inside}]
 
     # heights: channel, ring, line, channel, line, ring, channel
     set track(0) [expr {$y + 0.6}]
@@ -226,18 +329,18 @@ proc row {body args} {
     # devices and their stubs; an upper line is shifted by half a cell so
     # that its stubs miss those of the lower line
     set ends {}
-    set x_end $left
     set index 0
     foreach line $args flip $flips {
-        set x [expr {$left + $ring_band + $clearance}]
-        if {$index == 1} { set x [expr {$x + round([lindex [device {*}[lrange [lindex $line 0] 0 2]] 1] * 100) / 200.0}] }
+        set x [expr {$x1 + $inside}]
+        if {$index == 1} { set x [expr {$x + [half_cell $line]}] }
         set gates [expr {$flip ? 0 : 2}]
         foreach dev $line {
-            lassign [device {*}[lrange $dev 0 2]] cell width tall pins
+            lassign [cell_of $dev] cell width tall pins
             place $cell $x $base($index) $flip
-            set channels [expr {[llength $dev] == 5 ? [list $gates $diffusion] : [list $diffusion $gates $diffusion]}]
-            foreach pin $pins net [lrange $dev 3 end] channel $channels {
-                lassign $pin px py
+            foreach pin $pins {
+                lassign $pin role px py
+                set net [net_of $dev $role]
+                set channel [expr {$role in {g t} ? $gates : $diffusion}]
                 if {$flip} { set py [expr {$tall - $py}] }
                 set px [expr {$x + $px}]
                 set py [expr {$base($index) + $py}]
@@ -245,23 +348,27 @@ proc row {body args} {
                 if {$channel == $diffusion} { via $px $py 1 2 0.26 0.32 } else { via $px $py 1 2 0.32 0.26 }
                 rect m2 [expr {$px - 0.1}] [expr {min($py, $ty)}] [expr {$px + 0.1}] [expr {max($py, $ty)}]
                 via $px $ty 2 3 0.32 0.4
+                set near $px
                 set far $px
-                if {[dict exists $ends $net/$channel]} { set far [expr {max($far, [lindex [dict get $ends $net/$channel] 1])}] }
-                dict set ends $net/$channel [list $ty $far]
+                if {[dict exists $ends $net/$channel]} {
+                    lassign [dict get $ends $net/$channel] - before after
+                    set near [expr {min($near, $before)}]
+                    set far [expr {max($far, $after)}]
+                }
+                dict set ends $net/$channel [list $ty $near $far]
             }
             set x [expr {$x + $width + $gap}]
         }
-        set x_end [expr {max($x_end, $x - $gap)}]
         incr index
     }
-    set x2 [expr {$x_end + $clearance + $ring_band}]
 
-    # ring, well and body strap
-    ring $left $ring_y1 $x2 $ring_y2 $well
+    # ring, well and body strap, on the side where the body's track ends
+    ring $x1 $ring_y1 $x2 $ring_y2 $well
     if {$well eq "n"} {
-        rect nwell [expr {$left - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+        rect nwell [expr {$x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$ring_y2 + 0.4}]
     }
-    set bx [expr {$left + $ring_band / 2}]
+    set bx [expr {$x1 + $ring_band / 2}]
+    if {[end_x $body] > ($x1 + $x2) / 2} { set bx [expr {$x2 - $ring_band / 2}] }
     set by [expr {$track($diffusion) + [lsearch [dict get $nets $diffusion] $body] * $pitch}]
     if {$two} {
         via $bx $by 1 2 0.26 0.32
@@ -270,61 +377,128 @@ proc row {body args} {
         rect m2 [expr {$bx - 0.1}] $by [expr {$bx + 0.1}] [expr {$ring_y1 + $ring_band / 2}]
     }
     via $bx $by 2 3 0.32 0.4
-    if {![dict exists $ends $body/$diffusion]} { dict set ends $body/$diffusion [list $by $bx] }
+    set near $bx
+    set far $bx
+    if {[dict exists $ends $body/$diffusion]} {
+        lassign [dict get $ends $body/$diffusion] - before after
+        set near [expr {min($near, $before)}]
+        set far [expr {max($far, $after)}]
+    }
+    dict set ends $body/$diffusion [list $by $near $far]
 
-    # tracks, each as far as its last stub
     dict for {key end} $ends {
-        lassign $end ty far
-        track [lindex [split $key /] 0] $ty [expr {$far + 0.2}]
+        lassign $end ty near far
+        track [lindex [split $key /] 0] $ty $near $far
     }
     set y [expr {$track(2) + [llength [dict get $nets 2]] * $pitch + $row_space}]
+    return [list $x1 $x2]
+}
+
+# A row drawn with its own device gap and ring clearance
+proc tight_row {spacing inset body args} {
+    global gap clearance
+    lassign [list $gap $clearance] saved_gap saved_clearance
+    lassign [list $spacing $inset] gap clearance
+    set edges [row $body {*}$args]
+    lassign [list $saved_gap $saved_clearance] gap clearance
+    return $edges
+}
+
+# A row drawn with its own device gap and ring clearance
+proc tight_row {spacing inset body args} {
+    global gap clearance
+    lassign [list $gap $clearance] saved_gap saved_clearance
+    lassign [list $spacing $inset] gap clearance
+    set edges [row $body {*}$args]
+    lassign [list $saved_gap $saved_clearance] gap clearance
+    return $edges
 }
 
 # ------------------------------------------------------------------------------
-# MIM array: units centred on one grid, bottom plates to m2 tracks below each
-# row, top plates to m5 tracks across it
+# MIM array
 # ------------------------------------------------------------------------------
+# Units on one grid from array_left, bottom plates to m2 tracks below each
+# row, top plates to m5 tracks across it. A dummy's top plate is tied to its
+# own bottom plate on m4. Risers pass between the columns, clear of the
+# bottom-plate strips at the right edge of each unit.
 
-proc mim_array {units rows} {
-    global y left
-    set px 18.8
-    set py 16.6
+set unit_x 19.6
+set unit_y 16.6
+set array_left 0.0
+
+proc column_x {column} {
+    global array_left unit_x
+    return [expr {$array_left + ($column + 0.5) * $unit_x}]
+}
+
+proc between {column} {
+    global unit_x
+    return [expr {[column_x $column] + ($unit_x + 1.85) / 2}]
+}
+
+proc mim_array {units rows {channel_tops {}}} {
+    global y unit_y
     foreach line [lreverse $rows] {
         set tops {}
         set bottoms {}
         foreach code $line {
             lassign [dict get $units $code] w top bottom
-            lappend tops $top
+            if {$top ne $bottom} { lappend tops $top }
             lappend bottoms $bottom
         }
         set tops [lsort -unique $tops]
         set bottoms [lsort -unique $bottoms]
         set channel_y [expr {$y + 1.6}]
-        set cy [expr {$channel_y + [llength $bottoms] * 0.8 + 1.2 + $py / 2}]
+        set cy [expr {$channel_y + [llength $bottoms] * 0.8 + 1.2 + $unit_y / 2}]
 
-        set far_top {}
-        set far_bottom {}
+        set top_ends {}
+        set bottom_ends {}
         set column 0
         foreach code $line {
             lassign [dict get $units $code] w top bottom
             lassign [device cap_mim_m3_1 $w $w] cell width height pins
-            lassign [lindex $pins 0] ox oy
-            set cx [expr {$left + ($column + 0.5) * $px}]
-            place $cell [expr {$cx - $ox}] [expr {$cy - $oy}]
+            lassign [lindex $pins 0] - ox oy
+            set cx [column_x $column]
+            set x0 [expr {$cx - $ox}]
+            place $cell $x0 [expr {$cy - $oy}]
 
             set ty [expr {$channel_y + [lsearch $bottoms $bottom] * 0.8}]
             rect m3 [expr {$cx - 0.2}] $ty [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.1}]
             via $cx $ty 2 3
-            dict set far_bottom $bottom [list $ty $cx]
+            set near $cx
+            set far $cx
+            if {[dict exists $bottom_ends $bottom]} {
+                lassign [dict get $bottom_ends $bottom] - before after
+                set near [expr {min($near, $before)}]
+                set far [expr {max($far, $after)}]
+            }
+            dict set bottom_ends $bottom [list $ty $near $far]
 
-            set ty [expr {$cy + ([lsearch $tops $top] - ([llength $tops] - 1) / 2.0) * 3.2}]
-            via $cx $ty 4 5
-            dict set far_top $top [list $ty $cx]
+            if {$top eq $bottom} {
+                rect m4 [expr {$x0 + $width - 2.1}] [expr {$cy - 1.0}] [expr {$x0 + $width - 0.3}] [expr {$cy + 1.0}]
+            } elseif {$top in $channel_tops} {
+                set ty [expr {$channel_y + ([llength $bottoms] - 1) * 0.4}]
+                via $cx $cy 4 5
+                rect metal5 [expr {$cx - 0.8}] [expr {$ty - 0.8}] [expr {$cx + 0.8}] [expr {$cy + 0.8}]
+                dict set top_ends $top [list $ty $cx $cx]
+            } else {
+                set over [lmap net $tops { if {$net in $channel_tops} continue; set net }]
+                set ty [expr {$cy + ([lsearch $over $top] - ([llength $over] - 1) / 2.0) * 3.2}]
+                via $cx $ty 4 5
+                set near $cx
+                set far $cx
+                if {[dict exists $top_ends $top]} {
+                    lassign [dict get $top_ends $top] - before after
+                    set near [expr {min($near, $before)}]
+                    set far [expr {max($far, $after)}]
+                }
+                dict set top_ends $top [list $ty $near $far]
+            }
             incr column
         }
-        dict for {net end} $far_bottom { lassign $end ty x; track $net $ty [expr {$x + 0.2}] 2 }
-        dict for {net end} $far_top    { lassign $end ty x; track $net $ty [expr {$x + 0.8}] 5 }
-        set y [expr {$cy + $py / 2}]
+        dict for {net end} $bottom_ends { lassign $end ty near far; track $net $ty $near $far 2 }
+        dict for {net end} $top_ends    { lassign $end ty near far; track $net $ty $near $far 5 }
+        set y [expr {$cy + $unit_y / 2}]
     }
     set y [expr {$y + 1.2}]
 }
@@ -362,8 +536,75 @@ proc interleave {groups} {
 # ==============================================================================
 # godet_band
 # ==============================================================================
+# Floorplan: the DAC's unit fingers across the top; below them the C4 stage
+# under the capacitor array on the right, and the DAC's switches, buffers and
+# bias diode with the replica switches on the left. The nets between the two
+# sides meet on risers in the strip between them.
 
 load $top
+
+set right_edge  309.0
+set array_left  [expr {$right_edge - 162.0}]
+set seam        [expr {$array_left - 1.6}]
+
+riser CREP     $seam
+riser VIN      [expr {$seam - 2.4}]
+riser VSSA.c4  [expr {$seam - 4.8}]
+riser VCM.c4   [expr {$seam - 7.2}]
+riser IFB      [expr {$seam - 9.6}]
+riser TAIL     [expr {$seam - 12.0}]
+set left_end   [expr {$seam - 13.6}]
+
+riser X        [between 2]
+riser VOUT     [between 3]
+riser XG       [expr {[between 2] - 2.4}]
+riser NM       [expr {$array_left + 30.0}]
+
+# ------------------------------------------------------------------------------
+# C4 stage, from the bottom up to the array
+# ------------------------------------------------------------------------------
+
+set region {X X VOUT VOUT XG XG NM NM TAIL TAIL IFB IFB VCM VCM.c4 VSSA VSSA.c4 VIN VIN CREP CREP}
+set left $array_left
+
+# feedback element amid its 48 copies, on the top line
+set copy  {nfet_01v8 2 16 IFB IFB VCM}
+set dummy {nfet_01v8 2 16 VSSA VSSA VSSA}
+set lines {}
+for {set r 0} {$r < 7} {incr r} {
+    set fingers [list $dummy $copy $copy $copy]
+    lappend fingers [expr {$r == 6 ? {nfet_01v8 2 16 VOUT IFB X} : $copy}]
+    lappend lines [lappend fingers $copy $copy $copy $dummy]
+}
+foreach {lower upper} [lrange $lines 0 5] { row VSSA $lower $upper }
+row VSSA [lindex $lines 6]
+bridge VSSA VSSA.c4 [expr {$y - 4.0}]
+
+# mirror load, each side in two halves across the diagonal
+set diode  {nfet_01v8 4 16 NM NM VSSA}
+set output {nfet_01v8 4 16 VOUT NM VSSA}
+set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
+row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
+
+# input pair in two-finger cells that share their sources, AABB BBAA
+set plus  {pfet_01v8 10 1 NM VCM TAIL 2}
+set minus {pfet_01v8 10 1 VOUT XG TAIL 2}
+set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
+set cells [list $dummy]
+for {set k 0} {$k < 8} {incr k} {
+    lappend cells {*}[expr {$k % 2 ? [list $minus $minus $plus $plus] : [list $plus $plus $minus $minus]}]
+}
+set pair_y $y
+tight_row 0.3 0.3 TAIL [lappend cells $dummy]
+bridge VCM VCM.c4 [expr {$y - 4.0}]
+
+# power-up switches, each in its own well, and the loop break
+set left [expr {[riser_x VOUT] - 6.0}]
+row VCM  {{pfet_01v8_lvt 1 4 VOUT IFB VCM}}
+set left [expr {[riser_x X] - 2.0}]
+row VOUT {{pfet_01v8_lvt 1 4 VOUT IFB X}}
+set left [expr {[riser_x X] - 2.5}]
+row VSSA {{res_high_po_0p35 0.35 0.7 XG X}}
 
 # ------------------------------------------------------------------------------
 # C1, C2, CL and Crep with a ring of dummies
@@ -377,59 +618,34 @@ mim_array {
     D  {15.6  VSSA VSSA}
 } {
     {D D  D  D  D  D  D}
-    {D CL CR C1 C2 D  D}
-    {D CR C1 CR C1 CR D}
-    {D D  C2 C1 CR CL D}
+    {D CL C2 C1 C1 D  D}
+    {D CR CR CR CR CR D}
+    {D D  C1 C1 C2 CL D}
     {D D  D  D  D  D  D}
+} {VOUT}
+set right_top $y
+
+# ------------------------------------------------------------------------------
+# DAC switches, buffers and bias diode, replica switches
+# ------------------------------------------------------------------------------
+
+set region {TAIL TAIL IFB IFB CREP CREP}
+set left 2.0
+set y 0.0
+
+# replica steering
+set switches {
+    {pfet_01v8 0.42 1 RSUM VSSA       RK}
+    {pfet_01v8 0.42 1 RSUM REP_HALF_P RH}
+    {pfet_01v8 0.42 1 VSSA REP_HALF_N RH}
+    {pfet_01v8 0.42 1 IREP REP_ON_N   RSUM}
+    {pfet_01v8 0.42 1 VSSA REP_ON_P   RSUM}
 }
-
-# ------------------------------------------------------------------------------
-# Replica switches
-# ------------------------------------------------------------------------------
-
-row VSSA {
-    {nfet_01v8 0.42 0.5  IREP REP_CHG CREP}
-    {nfet_01v8 0.42 4    IREP CHGB    VSSA}
-    {nfet_01v8 0.42 4    CREP REP_RST VSSA}
-    {nfet_01v8 0.42 4    VREP SEL     CREP}
-    {nfet_01v8 0.42 0.15 CHGB REP_CHG VSSA}
+foreach bit {0 1 2 3 4} {
+    lappend switches [list pfet_01v8 0.42 1 RSUM D${bit}_N R$bit]
+    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P R$bit]
 }
-
-# ------------------------------------------------------------------------------
-# C4 stage
-# ------------------------------------------------------------------------------
-
-# power-up switches, each in its own well
-row VOUT {{pfet_01v8_lvt 1 4 X IFB VOUT}}
-row VCM  {{pfet_01v8_lvt 1 4 VOUT IFB VCM}}
-
-# loop break
-row VSSA {{res_high_po_0p35 0.35 0.7 XG X}}
-
-# feedback element amid its 48 copies
-set copy  {nfet_01v8 2 16 IFB IFB VCM}
-set dummy {nfet_01v8 2 16 VSSA VSSA VSSA}
-for {set r 0} {$r < 7} {incr r} {
-    set fingers [list $dummy $copy $copy $copy]
-    lappend fingers [expr {$r == 3 ? {nfet_01v8 2 16 VOUT IFB X} : $copy}]
-    row VSSA [lappend fingers $copy $copy $copy $dummy]
-}
-
-# input pair, ABBA
-set plus  {pfet_01v8 10 1 NM VCM TAIL}
-set minus {pfet_01v8 10 1 VOUT XG TAIL}
-set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
-set fingers [list $dummy]
-for {set k 0} {$k < 16} {incr k} { lappend fingers $plus $minus $minus $plus }
-row TAIL [lappend fingers $dummy]
-
-# mirror load
-set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
-row VSSA [list $dummy {nfet_01v8 8 16 NM NM VSSA} {nfet_01v8 8 16 VOUT NM VSSA} $dummy]
-
-# ------------------------------------------------------------------------------
-# Trim DAC
-# ------------------------------------------------------------------------------
+row VDDA $switches
 
 # logic-level buffers, and the replica's CHG inverter
 set pfets {{pfet_01v8 0.42 1 CHGB REP_CHG VDDA}}
@@ -441,29 +657,45 @@ foreach bit {D4 D3 D2 D1 D0 REP_ON REP_HALF} {
 row VSSA $nfets
 row VDDA $pfets
 
-# steering switches
-set switches {
-    {pfet_01v8 0.42 1 TAIL VSSA       TK}
-    {pfet_01v8 0.42 1 IFB  VSSA       FK}
-    {pfet_01v8 0.42 1 RSUM VSSA       RK}
-    {pfet_01v8 0.42 1 RSUM REP_HALF_P RH}
-    {pfet_01v8 0.42 1 VSSA REP_HALF_N RH}
-    {pfet_01v8 0.42 1 IREP REP_ON_N   RSUM}
-    {pfet_01v8 0.42 1 VSSA REP_ON_P   RSUM}
-}
-foreach bit {0 1 2 3 4} {
-    foreach {group out} {T TAIL F IFB R RSUM} {
-        lappend switches [list pfet_01v8 0.42 1 $out D${bit}_N $group$bit]
-        lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P $group$bit]
-    }
-}
-row VDDA $switches
-
 # bias line diode
 set dummy {pfet_01v8 51.5 0.5 VDDA VDDA VDDA}
 row VDDA [concat [list $dummy] [lrepeat 8 {pfet_01v8 51.5 0.5 IBAND IBAND VDDA}] [list $dummy]]
 
-# unit fingers: tail, feedback and replica groups on one bias line
+# tail and feedback steering, the tail switches nearest the seam
+set switches {{pfet_01v8 0.42 1 IFB VSSA FK}}
+foreach bit {0 1 2 3 4} {
+    lappend switches [list pfet_01v8 0.42 1 IFB  D${bit}_N F$bit]
+    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P F$bit]
+}
+lappend switches {pfet_01v8 0.42 1 TAIL VSSA TK}
+foreach bit {0 1 2 3 4} {
+    lappend switches [list pfet_01v8 0.42 1 TAIL D${bit}_N T$bit]
+    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P T$bit]
+}
+set y [expr {max($y, $pair_y)}]
+set row_right $left_end
+row VDDA $switches
+set row_right ""
+
+# replica switches beside the Crep row
+set y [expr {max($y, $right_top - 70.0)}]
+set row_right $left_end
+row VSSA {
+    {nfet_01v8 0.42 4    IREP CHGB    VSSA}
+    {nfet_01v8 0.42 0.15 CHGB REP_CHG VSSA}
+    {nfet_01v8 0.42 0.5  IREP REP_CHG CREP}
+    {nfet_01v8 0.42 4    VREP SEL     CREP}
+    {nfet_01v8 0.42 4    CREP REP_RST VSSA}
+}
+set row_right ""
+
+# ------------------------------------------------------------------------------
+# Trim DAC unit fingers: tail, feedback and replica groups on one bias line
+# ------------------------------------------------------------------------------
+
+set region {}
+set y [expr {max($y, $right_top) + $row_space}]
+
 lassign [interleave {
     TK 30  T0 1  T1 2  T2 4   T3 8   T4 16
     FK 30  F0 1  F1 2  F2 4   F3 8   F4 16
@@ -483,10 +715,10 @@ for {set k 0} {$k < [llength $line]} {incr k $per_row} {
 foreach {lower upper} $lines { row VDDA $lower $upper }
 
 # ------------------------------------------------------------------------------
-# Spine, ports and output
+# Spine, risers, ports and output
 # ------------------------------------------------------------------------------
 
-draw_spine {VIN VCM IBAND D4 D3 D2 D1 D0 REP_ON REP_HALF REP_RST REP_CHG SEL VREP VOUT VDDA VSSA}
+draw_lines {VIN VCM IBAND D4 D3 D2 D1 D0 REP_ON REP_HALF REP_RST REP_CHG SEL VREP VOUT VDDA VSSA}
 select top cell
 puts "band [box size] internal units"
 gds write $top.gds
