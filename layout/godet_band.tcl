@@ -23,7 +23,7 @@ set gap        0.6     ;# between devices in a row
 set row_space  1.2
 set left       2.0     ;# rows start here, the spine lies at negative x
 set row_right  ""      ;# when set, rows end here instead
-set wide_nets  {VCM VSSA}
+set wide_nets  {VCM VSSA VDDA}
 
 # Magic's internal unit is 5 nm
 proc i {um} { return [expr {round($um * 200)}] }
@@ -225,9 +225,10 @@ proc device {model w l {nf 1}} {
     return $made($key)
 }
 
-# Cell of one device entry: {model w l drain gate source ?fingers?} or
-# {model w l top bottom}
+# Cell of one device entry: {model w l drain gate source ?fingers?},
+# {model w l top bottom} or {space width}
 proc cell_of {dev} {
+    if {[lindex $dev 0] eq "space"} { return [list "" [lindex $dev 1] 0 {}] }
     if {[string match {[rc][ea][sp]_*} [lindex $dev 0]]} { return [device {*}[lrange $dev 0 2]] }
     return [device {*}[lrange $dev 0 2] [expr {[llength $dev] > 6 ? [lindex $dev 6] : 1}]]
 }
@@ -336,7 +337,7 @@ proc row {body args} {
         set gates [expr {$flip ? 0 : 2}]
         foreach dev $line {
             lassign [cell_of $dev] cell width tall pins
-            place $cell $x $base($index) $flip
+            if {$cell ne ""} { place $cell $x $base($index) $flip }
             foreach pin $pins {
                 lassign $pin role px py
                 set net [net_of $dev $role]
@@ -553,32 +554,54 @@ riser VSSA.c4  [expr {$seam - 4.8}]
 riser VCM.c4   [expr {$seam - 7.2}]
 riser IFB      [expr {$seam - 9.6}]
 riser TAIL     [expr {$seam - 12.0}]
-set left_end   [expr {$seam - 13.6}]
+riser VDDA.c4  [expr {$seam - 14.4}]
+riser VCAS     [expr {$seam - 16.8}]
+set left_end   [expr {$seam - 18.4}]
 
 riser X        [between 2]
 riser VOUT     [between 3]
 riser XG       [expr {[between 2] - 2.4}]
 riser NM       [expr {$array_left + 30.0}]
+riser S        [expr {[between 2] + 2.4}]
+riser FA       [expr {[between 2] - 4.8}]
+riser PG       [between 1]
+riser NRSX     [between 4]
+riser NRST     [expr {[between 4] + 2.4}]
+riser PDD      [expr {$array_left + 36.0}]
+riser PTD      [expr {$array_left + 38.4}]
 
 # ------------------------------------------------------------------------------
 # C4 stage, from the bottom up to the array
 # ------------------------------------------------------------------------------
 
-set region {X X VOUT VOUT XG XG NM NM TAIL TAIL IFB IFB VCM VCM.c4 VSSA VSSA.c4 VIN VIN CREP CREP}
+set region {
+    X X  VOUT VOUT  XG XG  NM NM  S S  FA FA  PG PG  PDD PDD  PTD PTD  NRST NRST  NRSX NRSX
+    TAIL TAIL  IFB IFB  VCAS VCAS  VCM VCM.c4  VSSA VSSA.c4  VDDA VDDA.c4  VIN VIN  CREP CREP
+}
 set left $array_left
 
-# feedback element amid its 48 copies, on the top line
+# sink from the IFB line: 20 diodes with the mirror output amid them
 set copy  {nfet_01v8 2 16 IFB IFB VCM}
 set dummy {nfet_01v8 2 16 VSSA VSSA VSSA}
 set lines {}
-for {set r 0} {$r < 7} {incr r} {
+for {set r 0} {$r < 3} {incr r} {
     set fingers [list $dummy $copy $copy $copy]
-    lappend fingers [expr {$r == 6 ? {nfet_01v8 2 16 VOUT IFB X} : $copy}]
+    lappend fingers [expr {$r == 1 ? {nfet_01v8 2 16 PG IFB VCM} : $copy}]
     lappend lines [lappend fingers $copy $copy $copy $dummy]
 }
-foreach {lower upper} [lrange $lines 0 5] { row VSSA $lower $upper }
-row VSSA [lindex $lines 6]
+lassign $lines first middle last
+row VSSA $first
+row VSSA $middle $last
+set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
+row VSSA [list $dummy {nfet_01v8 8 16 NRST IFB VCM} {nfet_01v8 8 16 NRSX IFB VCM} $dummy]
 bridge VSSA VSSA.c4 [expr {$y - 4.0}]
+
+# tail and diode mirrors on PG, reset pull-ups, cascodes
+set dummy {pfet_01v8 2 16 VDDA VDDA VDDA}
+row VDDA [list $dummy {pfet_01v8 2 16 NRST PG VDDA} {pfet_01v8 2 16 PDD PG VDDA} \
+              {pfet_01v8 2 16 PTD PG VDDA} {pfet_01v8 2 16 NRSX PG VDDA} $dummy \
+              {pfet_01v8 2 1 PG VCAS PDD} {pfet_01v8 2 1 S VCAS PTD}]
+bridge VDDA VDDA.c4 [expr {$y - 4.0}]
 
 # mirror load, each side in two halves across the diagonal
 set diode  {nfet_01v8 4 16 NM NM VSSA}
@@ -598,13 +621,23 @@ set pair_y $y
 tight_row 0.3 0.3 TAIL [lappend cells $dummy]
 bridge VCM VCM.c4 [expr {$y - 4.0}]
 
-# power-up switches, each in its own well, and the loop break
-set left [expr {[riser_x VOUT] - 6.0}]
-row VCM  {{pfet_01v8_lvt 1 4 VOUT IFB VCM}}
-set left [expr {[riser_x X] - 2.0}]
-row VOUT {{pfet_01v8_lvt 1 4 VOUT IFB X}}
-set left [expr {[riser_x X] - 2.5}]
-row VSSA {{res_high_po_0p35 0.35 0.7 XG X}}
+# feedback mirror, loop break and power-up switches, X pins at the X riser
+set left [expr {[riser_x X] - 18.5}]
+row VSSA {
+    {nfet_01v8 0.42 8 FA FA VSSA}
+    {nfet_01v8 0.42 8 X FA VSSA}
+    {space 0.3}
+    {res_high_po_0p35 0.35 0.7 XG X}
+    {space 0.3}
+    {nfet_01v8 0.42 4 VOUT NRSX X}
+    {nfet_01v8 0.42 4 VCM NRST VOUT}
+}
+
+# feedback pair ABBA, each cell facing its neighbour with the same net
+set dummy {pfet_01v8 8 1 S S S}
+set left [expr {[riser_x X] - 9.0}]
+tight_row 0.3 0.8 S [list $dummy {pfet_01v8 8 1 S VOUT FA} {pfet_01v8 8 1 X X S} \
+                          {pfet_01v8 8 1 S X X} {pfet_01v8 8 1 FA VOUT S} $dummy]
 
 # ------------------------------------------------------------------------------
 # C1, C2, CL and Crep with a ring of dummies
@@ -615,13 +648,15 @@ mim_array {
     C2 {15.6  X    VOUT}
     CL {15.6  VOUT VSSA}
     CR {15.75 CREP VSSA}
+    CP {15.6  PG   VSSA}
+    RX {8.5   NRSX VSSA}
     D  {15.6  VSSA VSSA}
 } {
     {D D  D  D  D  D  D}
     {D CL C2 C1 C1 D  D}
     {D CR CR CR CR CR D}
     {D D  C1 C1 C2 CL D}
-    {D D  D  D  D  D  D}
+    {D CP CP D  RX D  D}
 } {VOUT}
 set right_top $y
 
