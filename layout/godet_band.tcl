@@ -24,6 +24,7 @@ set row_space  1.2
 set left       2.0     ;# rows start here, the spine lies at negative x
 set row_right  ""      ;# when set, rows end here instead
 set wide_nets  {VCM VSSA VDDA}
+set quiet_nets {VOUT X}  ;# tracks with a free slot on each side
 
 # Magic's internal unit is 5 nm
 proc i {um} { return [expr {round($um * 200)}] }
@@ -245,8 +246,10 @@ proc place {cell x y {flip 0}} {
 }
 
 # ------------------------------------------------------------------------------
-# Guard ring: tap band with contacts, li and m1
+# Guard ring: tap band with contacts and li
 # ------------------------------------------------------------------------------
+# The ring carries no current, so it has no m1 except at its body strap; a
+# full m1 band would add to the ring net's capacitance for nothing.
 
 proc ring {x1 y1 x2 y2 kind} {
     global ring_band
@@ -255,11 +258,9 @@ proc ring {x1 y1 x2 y2 kind} {
     foreach {a c d e} [list $x1 $y1 $x2 [expr {$y1 + $b}]  $x1 [expr {$y2 - $b}] $x2 $y2 \
                             $x1 $y1 [expr {$x1 + $b}] $y2  [expr {$x2 - $b}] $y1 $x2 $y2] {
         rect $tap $a $c $d $e
-        rect m1 $a $c $d $e
         rect li $a $c $d $e
         set inset [expr {($b - 0.25) / 2}]
         rect $cont [expr {$a + $inset}] [expr {$c + $inset}] [expr {$d - $inset}] [expr {$e - $inset}]
-        rect mcon [expr {$a + $inset}] [expr {$c + $inset}] [expr {$d - $inset}] [expr {$e - $inset}]
     }
 }
 
@@ -280,7 +281,7 @@ proc half_cell {line} {
 }
 
 proc row {body args} {
-    global y gap clearance ring_band row_space left row_right pitch
+    global y gap clearance ring_band row_space left row_right pitch quiet_nets
     set well [expr {[string match pfet* [lindex $args 0 0 0]] ? "n" : "p"}]
     set two [expr {[llength $args] == 2}]
     set diffusion [expr {$two ? 1 : 0}]
@@ -309,7 +310,13 @@ proc row {body args} {
         set width [expr {max($width, $length)}]
         incr index
     }
-    foreach channel {0 1 2} { dict set nets $channel [lsort -unique [dict get $nets $channel]] }
+    foreach channel {0 1 2} {
+        set order {}
+        foreach net [lsort -unique [dict get $nets $channel]] {
+            if {$net in $quiet_nets} { lappend order "" $net "" } else { lappend order $net }
+        }
+        dict set nets $channel $order
+    }
     set inside [expr {$ring_band + $clearance}]
     set x1 [expr {$row_right eq "" ? $left : $row_right - $width - 2 * $inside}]
     set x2 [expr {$x1 + $width + 2 * $inside}]
@@ -378,6 +385,7 @@ proc row {body args} {
         rect m2 [expr {$bx - 0.1}] $by [expr {$bx + 0.1}] [expr {$ring_y1 + $ring_band / 2}]
     }
     via $bx $by 2 3 0.32 0.4
+    centred mcon $bx [expr {$two ? $by : $ring_y1 + $ring_band / 2}] 0.26 0.26
     set near $bx
     set far $bx
     if {[dict exists $ends $body/$diffusion]} {
