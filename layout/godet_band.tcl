@@ -23,7 +23,7 @@ set gap        0.6     ;# between devices in a row
 set row_space  1.2
 set left       2.0     ;# rows start here, the spine lies at negative x
 set row_right  ""      ;# when set, rows end here instead
-set wide_nets  {VCM VSSA VDDA}
+set wide_nets  {VCM VSSA}
 set quiet_nets {VOUT X}  ;# tracks with a free slot on each side
 
 # Magic's internal unit is 5 nm
@@ -61,6 +61,7 @@ proc via {x y from to {w 0.4} {h 0.4}} {
 
 set spine_edge 0.0
 set region     {}
+set m5_used    {}
 array set spine  {}
 array set riser  {}
 array set span   {}
@@ -103,14 +104,19 @@ proc end_x {net} {
     global riser
     set name [ends_at $net]
     if {$name eq ""} { return [spine_x $net] }
+    if {$name eq "-"} { return 0.0 }
     return $riser($name)
 }
 
 # A horizontal track on m2, m3 or m5 over the stubs from near to far, and on
-# to the net's riser or spine line
+# to the net's riser or spine line; a net whose riser is "-" stays in its row
 proc track {net y near far {metal 3}} {
     global riser
     set name [ends_at $net]
+    if {$name eq "-"} {
+        rect metal3 [expr {$near - 0.2}] [expr {$y - 0.2}] [expr {max($far, $near + 0.4) + 0.2}] [expr {$y + 0.2}]
+        return
+    }
     if {$name eq ""} {
         set x [spine_x $net]
         set a $x
@@ -134,6 +140,7 @@ proc track {net y near far {metal 3}} {
         5 {
             rect metal5 [expr {$a - 0.8}] [expr {$y - 0.8}] [expr {$b + 0.8}] [expr {$y + 0.8}]
             via $x $y 4 5
+            lappend ::m5_used [list $y [expr {$a - 0.8}] [expr {$b + 0.8}]]
         }
     }
     reach $name $y
@@ -146,8 +153,36 @@ proc bridge {net name y} {
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$riser($name) + 0.8}] [expr {$y + 0.8}]
     via $x $y 4 5
     via $riser($name) $y 4 5
+    lappend ::m5_used [list $y [expr {$x - 0.8}] [expr {$riser($name) + 0.8}]]
     reach $net $y
     reach $name $y
+}
+
+# A net used on both sides of the seam has a riser on each side, so that no
+# track from one side crosses a riser of the other; the two are joined by an
+# m5 link at a height clear of every other m5 shape across the seam.
+proc link {left right} {
+    global riser span
+    lassign $span($left) low_left high_left
+    lassign $span($right) low_right high_right
+    set want [expr {(max($low_left, $low_right) + min($high_left, $high_right)) / 2.0}]
+    set x1 [expr {$riser($left) - 0.8}]
+    set x2 [expr {$riser($right) + 0.8}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set y [expr {$want + ($k % 2 ? -1 : 1) * ($k + 1) / 2 * 0.2}]
+        set clear 1
+        foreach used $::m5_used {
+            lassign $used uy ux1 ux2
+            if {abs($uy - $y) < 3.2 && $ux1 < $x2 + 1.6 && $ux2 > $x1 - 1.6} { set clear 0; break }
+        }
+        if {$clear} break
+    }
+    rect metal5 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
+    via $riser($left) $y 4 5
+    via $riser($right) $y 4 5
+    lappend ::m5_used [list $y $x1 $x2]
+    reach $left $y
+    reach $right $y
 }
 
 proc draw_lines {ports} {
@@ -556,36 +591,34 @@ set right_edge  309.0
 set array_left  [expr {$right_edge - 162.0}]
 set seam        [expr {$array_left - 1.6}]
 
-riser CREP     $seam
-riser VIN      [expr {$seam - 2.4}]
-riser VSSA.c4  [expr {$seam - 4.8}]
-riser VCM.c4   [expr {$seam - 7.2}]
-riser IFB      [expr {$seam - 9.6}]
-riser TAIL     [expr {$seam - 12.0}]
-riser VDDA.c4  [expr {$seam - 14.4}]
-riser VCAS     [expr {$seam - 16.8}]
-set left_end   [expr {$seam - 18.4}]
+set shared {TAIL IFB CREP PG NRSX NRST S}
+set x $seam
+foreach name {VIN VSSA.c4 VCM.c4} {
+    riser $name $x
+    set x [expr {$x - 1.6}]
+}
+foreach net $shared {
+    riser $net.r $x
+    set x [expr {$x - 1.6}]
+}
+foreach net $shared {
+    riser $net $x
+    set x [expr {$x - 1.6}]
+}
+set left_end [expr {$x - 0.4}]
 
 riser X        [between 2]
 riser VOUT     [between 3]
 riser XG       [expr {[between 2] - 2.4}]
 riser NM       [expr {$array_left + 30.0}]
-riser S        [expr {[between 2] + 2.4}]
 riser FA       [expr {[between 2] - 4.8}]
-riser PG       [between 1]
-riser NRSX     [between 4]
-riser NRST     [expr {[between 4] + 2.4}]
-riser PDD      [expr {$array_left + 36.0}]
-riser PTD      [expr {$array_left + 38.4}]
 
 # ------------------------------------------------------------------------------
 # C4 stage, from the bottom up to the array
 # ------------------------------------------------------------------------------
 
-set region {
-    X X  VOUT VOUT  XG XG  NM NM  S S  FA FA  PG PG  PDD PDD  PTD PTD  NRST NRST  NRSX NRSX
-    TAIL TAIL  IFB IFB  VCAS VCAS  VCM VCM.c4  VSSA VSSA.c4  VDDA VDDA.c4  VIN VIN  CREP CREP
-}
+set region {X X  VOUT VOUT  XG XG  NM NM  FA FA  VCM VCM.c4  VSSA VSSA.c4  VIN VIN}
+foreach net $shared { lappend region $net $net.r }
 set left $array_left
 
 # sink from the IFB line: 20 diodes with the mirror output amid them
@@ -597,25 +630,15 @@ for {set r 0} {$r < 3} {incr r} {
     lappend fingers [expr {$r == 1 ? {nfet_01v8 2 16 PG IFB VCM} : $copy}]
     lappend lines [lappend fingers $copy $copy $copy $dummy]
 }
-lassign $lines first middle last
-row VSSA $first
-row VSSA $middle $last
-set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
-row VSSA [list $dummy {nfet_01v8 8 16 NRST IFB VCM} {nfet_01v8 8 16 NRSX IFB VCM} $dummy]
-bridge VSSA VSSA.c4 [expr {$y - 4.0}]
-
-# tail and diode mirrors on PG, reset pull-ups, cascodes
-set dummy {pfet_01v8 2 16 VDDA VDDA VDDA}
-row VDDA [list $dummy {pfet_01v8 2 16 NRST PG VDDA} {pfet_01v8 2 16 PDD PG VDDA} \
-              {pfet_01v8 2 16 PTD PG VDDA} {pfet_01v8 2 16 NRSX PG VDDA} $dummy \
-              {pfet_01v8 2 1 PG VCAS PDD} {pfet_01v8 2 1 S VCAS PTD}]
-bridge VDDA VDDA.c4 [expr {$y - 4.0}]
+row VSSA [lindex $lines 0]
+row VSSA [lindex $lines 1] [lindex $lines 2]
 
 # mirror load, each side in two halves across the diagonal
 set diode  {nfet_01v8 4 16 NM NM VSSA}
 set output {nfet_01v8 4 16 VOUT NM VSSA}
 set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
 row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
+bridge VSSA VSSA.c4 [expr {$y - 4.0}]
 
 # input pair in two-finger cells that share their sources, AABB BBAA
 set plus  {pfet_01v8 10 1 NM VCM TAIL 2}
@@ -664,31 +687,17 @@ mim_array {
     {D CL C2 C1 C1 D  D}
     {D CR CR CR CR CR D}
     {D D  C1 C1 C2 CL D}
-    {D CP CP D  RX D  D}
-} {VOUT}
+    {RX CP CP D  D  D  D}
+} {VOUT PG}
 set right_top $y
 
 # ------------------------------------------------------------------------------
 # DAC switches, buffers and bias diode, replica switches
 # ------------------------------------------------------------------------------
 
-set region {TAIL TAIL IFB IFB CREP CREP}
+set region {TAIL TAIL IFB IFB CREP CREP PG PG NRST NRST NRSX NRSX S S PDD - PTD - VCAS -}
 set left 2.0
 set y 0.0
-
-# replica steering
-set switches {
-    {pfet_01v8 0.42 1 RSUM VSSA       RK}
-    {pfet_01v8 0.42 1 RSUM REP_HALF_P RH}
-    {pfet_01v8 0.42 1 VSSA REP_HALF_N RH}
-    {pfet_01v8 0.42 1 IREP REP_ON_N   RSUM}
-    {pfet_01v8 0.42 1 VSSA REP_ON_P   RSUM}
-}
-foreach bit {0 1 2 3 4} {
-    lappend switches [list pfet_01v8 0.42 1 RSUM D${bit}_N R$bit]
-    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P R$bit]
-}
-row VDDA $switches
 
 # logic-level buffers, and the replica's CHG inverter
 set pfets {{pfet_01v8 0.42 1 CHGB REP_CHG VDDA}}
@@ -700,29 +709,42 @@ foreach bit {D4 D3 D2 D1 D0 REP_ON REP_HALF} {
 row VSSA $nfets
 row VDDA $pfets
 
-# bias line diode
-set dummy {pfet_01v8 51.5 0.5 VDDA VDDA VDDA}
-row VDDA [concat [list $dummy] [lrepeat 8 {pfet_01v8 51.5 0.5 IBAND IBAND VDDA}] [list $dummy]]
-
-# tail and feedback steering, the tail switches nearest the seam
-set switches {{pfet_01v8 0.42 1 IFB VSSA FK}}
-foreach bit {0 1 2 3 4} {
-    lappend switches [list pfet_01v8 0.42 1 IFB  D${bit}_N F$bit]
-    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P F$bit]
+# steering switches beside the pair: replica, feedback, then tail nearest
+# the seam
+set switches {
+    {pfet_01v8 0.42 1 RSUM REP_HALF_P RH}
+    {pfet_01v8 0.42 1 VSSA REP_HALF_N RH}
+    {pfet_01v8 0.42 1 IREP REP_ON_N   RSUM}
+    {pfet_01v8 0.42 1 VSSA REP_ON_P   RSUM}
 }
-lappend switches {pfet_01v8 0.42 1 TAIL VSSA TK}
-foreach bit {0 1 2 3 4} {
-    lappend switches [list pfet_01v8 0.42 1 TAIL D${bit}_N T$bit]
-    lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P T$bit]
+foreach {group out} {R RSUM F IFB T TAIL} {
+    lappend switches [list pfet_01v8 0.42 1 $out VSSA ${group}K]
+    foreach bit {0 1 2 3 4} {
+        lappend switches [list pfet_01v8 0.42 1 $out D${bit}_N $group$bit]
+        lappend switches [list pfet_01v8 0.42 1 VSSA D${bit}_P $group$bit]
+    }
 }
 set y [expr {max($y, $pair_y)}]
 set row_right $left_end
 row VDDA $switches
 set row_right ""
 
-# replica switches beside the Crep row
-set y [expr {max($y, $right_top - 70.0)}]
+# bias line diode, in fingers of a quarter of the drawn width
+set dummy {pfet_01v8 12.875 0.5 VDDA VDDA VDDA}
+row VDDA [concat [list $dummy] [lrepeat 32 {pfet_01v8 12.875 0.5 IBAND IBAND VDDA}] [list $dummy]]
+
+# C4 reset pull-downs, and the tail and diode mirrors on PG with the reset
+# pull-ups and cascodes
 set row_right $left_end
+set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
+row VSSA [list $dummy {nfet_01v8 8 16 NRST IFB VCM} {nfet_01v8 8 16 NRSX IFB VCM} $dummy]
+set dummy {pfet_01v8 2 16 VDDA VDDA VDDA}
+row VDDA [list {pfet_01v8 2 1 PG VCAS PDD} {pfet_01v8 2 1 S VCAS PTD} $dummy \
+              {pfet_01v8 2 16 NRST PG VDDA} {pfet_01v8 2 16 PDD PG VDDA} \
+              {pfet_01v8 2 16 PTD PG VDDA} {pfet_01v8 2 16 NRSX PG VDDA} $dummy]
+
+# replica switches beside the Crep row
+set y [expr {max($y, [lindex $span(CREP.r) 0] - 6.0)}]
 row VSSA {
     {nfet_01v8 0.42 4    IREP CHGB    VSSA}
     {nfet_01v8 0.42 0.15 CHGB REP_CHG VSSA}
@@ -761,6 +783,7 @@ foreach {lower upper} $lines { row VDDA $lower $upper }
 # Spine, risers, ports and output
 # ------------------------------------------------------------------------------
 
+foreach net $shared { link $net $net.r }
 draw_lines {VIN VCM IBAND D4 D3 D2 D1 D0 REP_ON REP_HALF REP_RST REP_CHG SEL VREP VOUT VDDA VSSA}
 select top cell
 puts "band [box size] internal units"
