@@ -125,3 +125,141 @@ Both held for the plan and are kept below with their cover.
        the logic's run and prints both sets of codes.
      - Project row trim_codes_match: every code set by the logic within one
        code of the static trim's code, at every corner.
+
+3. Review of the whole-bank design
+==================================
+
+A review of the whole bank on the schematic, before the corners were closed,
+found the six cases below. Each row gives the cover that now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - THD of the 1 kHz band at 10 mV missed -30 dBc at ss_cold (-29.66 dBc)
+       and tt (-29.96 dBc). A contribution run at ss_cold put -29.2 dBc of
+       second harmonic at the C4 output, and -45.0 dBc with the feedback nfet
+       replaced by a linear resistor of its conductance.
+     - serious
+     - The feedback element is the pfet pair of the specification, used as a
+       transconductance resistor (design notes 1.14).
+     - Bench thd at every corner (row thd), and the crossings make target.
+   * - W2
+     - Mismatch was drawn at tt only; 20 samples at ss_cold reached -9.73%
+       and at ff_hot +9.47%, so a 3-sigma part missed 10% at both extremes.
+     - serious
+     - The element no longer follows the C4 offset (W1), and the trim DAC's
+       drains are cascoded (W3).
+     - Make target mismatch (20 samples of bench trim at ss_cold and ff_hot),
+       recorded in the sweep records.
+   * - W3
+     - The trimmed centre spread -5.9% at ss_cold to +4.8% at ff_hot, partly
+       with VDDA, because tail and replica unit drains sat at different
+       voltages.
+     - moderate
+     - A cascode on every unit group of the trim DAC, with one VDDA-referenced
+       bias line; the feedback element's conductance follows kappa of a pfet
+       pair instead of departing from IF/UT.
+     - Bench trim at every corner (rows f0_trimmed_*), crossings make target.
+   * - W4
+     - The leaf schematics were written by a program, so a schematic was not
+       its own source.
+     - moderate
+     - The generator and its regeneration test were removed; the .sch files
+       are edited as schematics, and the TIA fault patches godet_tia.sch.
+     - tests/test_schematics.py (port order of every sheet and netlist), the
+       TIA fault of signoff/godet.toml.
+   * - W5
+     - Stretch rows: drift 10 to 12% and input noise 215 uVrms, causes not
+       split.
+     - minor
+     - Noise: the cascode's sink mirror at 10:1 (design notes 2.7). Drift:
+       split by cause in design notes 5.2.
+     - Benches noise and drift (stretch rows input_noise and f0_drift).
+   * - W6
+     - VOUT steps near 1.5 ms and glitches when CAL_DONE rises, causes not
+       named.
+     - minor
+     - Causes named in design notes 6.1 and 6.2.
+     - Bench bank (rows settled_250, band0_phase_error, trim_codes_match).
+
+4. Review of the feedback element and the DAC cascodes
+======================================================
+
+The change to the feedback element and the trim DAC was reviewed twice before
+it was built, each time by simulation of the failing case at the worst corner.
+The first proposal (two series nfets whose bias copies sit on their middle
+node) was dropped on findings C1 to C4; the second (the pfet pair) was built
+with the fixes of D1 and D2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - The series element's middle node carries the signal through 3.1 pF of
+       copy gates, so it acts as a T-network with a pole near f0/2. The
+       1 kHz band peaked at 597 Hz against 1169 Hz with a linear element.
+     - serious
+     - Proposal dropped for the pfet pair, which has no such node.
+     - Bench trim (untrimmed and trimmed centres at every corner).
+   * - C2
+     - A source and sink of equal picoamp currents on the middle node must
+       balance within 1/k. A 1% imbalance moved the centre 13% and 3% latched
+       the band; the mismatch sigma of the balance was 2.3%.
+     - serious
+     - Proposal dropped; the pfet pair carries no DC current into X.
+     - Bench trim with 20 mismatch samples (rows f0_trimmed_*), make target
+       mismatch.
+   * - C3
+     - Junction leakage on the middle node at ff_hot (8.6 pA per junction
+       against 40 pA of element current) moved band 0 by -10%.
+     - serious
+     - Proposal dropped; the pfet pair has two small drains on X.
+     - Bench trim at ff_hot.
+   * - C4
+     - The middle node charges through the element's saturated current, so
+       the stage took about 25 ms to start.
+     - serious
+     - Proposal dropped.
+     - Bench bank (row settled_250).
+   * - C5
+     - The -3.7% and +3.5% corner term blamed on kappa came from the old
+       element's conductance departing from IF/UT; the pair's kappa moves
+       only 0.767 to 0.778.
+     - moderate
+     - Feedback element whose conductance follows kappa of a pfet pair.
+     - Bench trim at every corner (rows f0_trimmed_*).
+   * - D1
+     - The pair's tail mirror gate coupled up to VDDA at the supply ramp, so
+       the tail arrived 2.3 to 3.9 ms late and the 250 Hz output settled only
+       after 16 ms at ss_cold.
+     - serious
+     - A 1 pF capacitor keeps the mirror gate low at the ramp; the power-up
+       reset is held by two current comparators until IFB is near its level.
+     - Bench bank at every corner (row settled_250), make target
+       recalibration.
+   * - D2
+     - A W 1, L 4 pair has kappa 0.635 to 0.688, and the uncascoded tail
+       mirror's ratio moved 0.971 to 1.068 with VDDA, so the corner term was
+       -5.5% to +3.1%.
+     - serious
+     - Pair W 16, L 1 in two fingers (kappa 0.74 to 0.79 over bands and
+       corners); both mirror drains cascoded on the DAC's VCAS line.
+     - Bench trim at every corner, crossings make target.
+   * - D3
+     - The pair adds about 1.5 dB of output noise against the old element.
+     - minor
+     - Accepted.
+     - Bench noise (stretch row input_noise).
