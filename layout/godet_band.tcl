@@ -15,7 +15,7 @@ locking disable
 # Drawing rules
 # ------------------------------------------------------------------------------
 
-set pitch      0.8     ;# m3 tracks and m4 spine lines
+set pitch      0.7     ;# m3 tracks and m4 spine lines, at minimum spacing
 set wide_slot  2.4     ;# spine slot of a net that takes a via4
 set ring_band  0.5
 set clearance  0.8     ;# device to guard ring
