@@ -695,7 +695,7 @@ set right_top $y
 # DAC switches, buffers and bias diode, replica switches
 # ------------------------------------------------------------------------------
 
-set region {TAIL TAIL IFB IFB CREP CREP PG PG NRST NRST NRSX NRSX S S PDD - PTD - VCAS -}
+set region {TAIL TAIL IFB IFB CREP CREP PG PG NRST NRST NRSX NRSX S S PDD - PTD -}
 set left 2.0
 set y 0.0
 
@@ -706,6 +706,7 @@ foreach bit {D4 D3 D2 D1 D0 REP_ON REP_HALF} {
     lappend pfets [list pfet_01v8 1 0.5 ${bit}_N $bit VDDA] [list pfet_01v8 1 0.5 ${bit}_P ${bit}_N VDDA]
     lappend nfets [list nfet_01v8 0.5 0.5 ${bit}_N $bit VSSA] [list nfet_01v8 0.5 0.5 ${bit}_P ${bit}_N VSSA]
 }
+lappend nfets {nfet_01v8 1 2 NBIAS NBIAS VSSA} {nfet_01v8 1 2 VCAS NBIAS VSSA}
 row VSSA $nfets
 row VDDA $pfets
 
@@ -729,9 +730,29 @@ set row_right $left_end
 row VDDA $switches
 set row_right ""
 
-# bias line diode, in fingers of a quarter of the drawn width
+# bias line diode and its half copy for the cascode bias, in fingers of a
+# quarter of the drawn width
 set dummy {pfet_01v8 12.875 0.5 VDDA VDDA VDDA}
-row VDDA [concat [list $dummy] [lrepeat 32 {pfet_01v8 12.875 0.5 IBAND IBAND VDDA}] [list $dummy]]
+row VDDA [concat [list $dummy] [lrepeat 32 {pfet_01v8 12.875 0.5 IBAND IBAND VDDA}] \
+              [lrepeat 16 {pfet_01v8 12.875 0.5 NBIAS IBAND VDDA}] [list $dummy]]
+
+# group cascodes, each as wide as its group, and the cascode bias diode
+proc cascodes {groups} {
+    set cells {}
+    foreach {group fingers} $groups {
+        while {$fingers > 0} {
+            set count [expr {min($fingers, 32)}]
+            lappend cells [list pfet_01v8 7.5 0.5 $group VCAS U$group $count]
+            incr fingers -$count
+        }
+    }
+    return $cells
+}
+set row_right $left_end
+row VDDA [cascodes {TK 30 T0 1 T1 2 T2 4 T3 8 T4 16 FK 30 F0 1 F1 2 F2 4 F3 8 F4 16}]
+row VDDA [concat [cascodes {RK 118}] [list {pfet_01v8 7.5 0.5 VCAS VCAS VDDA 8}]]
+row VDDA [cascodes {R4 64 R3 32 R2 16 R1 8 R0 4 RH 2}]
+set row_right ""
 
 # C4 reset pull-downs, and the tail and diode mirrors on PG with the reset
 # pull-ups and cascodes
@@ -755,7 +776,8 @@ row VSSA {
 set row_right ""
 
 # ------------------------------------------------------------------------------
-# Trim DAC unit fingers: tail, feedback and replica groups on one bias line
+# Trim DAC unit fingers: tail, feedback and replica groups on one bias line,
+# each group's drains on its own line to the group's cascode
 # ------------------------------------------------------------------------------
 
 set region {}
@@ -773,7 +795,7 @@ set lines {}
 for {set k 0} {$k < [llength $line]} {incr k $per_row} {
     set fingers [list $dummy]
     foreach drain [lrange $line $k [expr {$k + $per_row - 1}]] {
-        lappend fingers [expr {$drain eq "-" ? $dummy : [list pfet_01v8 7.5 10.6 $drain IBAND VDDA]}]
+        lappend fingers [expr {$drain eq "-" ? $dummy : [list pfet_01v8 7.5 10.6 U$drain IBAND VDDA]}]
     }
     lappend lines [lappend fingers $dummy]
 }
