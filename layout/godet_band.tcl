@@ -222,9 +222,9 @@ proc measure {layers x1 y1 x2 y2} {
 # Returns {cell width height terminals}; each terminal is {role x y} from the
 # lower left, with role d, g or s for a transistor (sources on the even
 # contact strips from the left), t or b for a resistor or capacitor
-proc device {model w l {nf 1}} {
+proc device {model w l {nf 1} {bare 0}} {
     global made top
-    set key $model/$w/$l/$nf
+    set key $model/$w/$l/$nf/$bare
     if {[info exists made($key)]} { return $made($key) }
     load scratch[array size made]
     box values 0 0 0 0
@@ -232,6 +232,8 @@ proc device {model w l {nf 1}} {
         magic::gencell sky130::sky130_fd_pr__$model r w $w l $l guard 0
     } elseif {[string match cap_* $model]} {
         magic::gencell sky130::sky130_fd_pr__$model c w $w l $l
+    } elseif {$bare} {
+        magic::gencell sky130::sky130_fd_pr__$model m w $w l $l nf $nf guard 0 botc 0 viasrc 0 viadrn 0
     } else {
         magic::gencell sky130::sky130_fd_pr__$model m w $w l $l nf $nf guard 0 botc 0
     }
@@ -261,12 +263,15 @@ proc device {model w l {nf 1}} {
     return $made($key)
 }
 
-# Cell of one device entry: {model w l drain gate source ?fingers?},
-# {model w l top bottom} or {space width}
+# Cell of one device entry: {model w l drain gate source ?fingers? ?bare?},
+# {model w l top bottom} or {space width}. A bare transistor has its source
+# and drain strips in li only, with m1 just at the stubs, which takes about
+# half the strip-to-strip and strip-to-gate capacitance away.
 proc cell_of {dev} {
     if {[lindex $dev 0] eq "space"} { return [list "" [lindex $dev 1] 0 {}] }
     if {[string match {[rc][ea][sp]_*} [lindex $dev 0]]} { return [device {*}[lrange $dev 0 2]] }
-    return [device {*}[lrange $dev 0 2] [expr {[llength $dev] > 6 ? [lindex $dev 6] : 1}]]
+    set fingers [expr {[llength $dev] > 6 ? [lindex $dev 6] : 1}]
+    return [device {*}[lrange $dev 0 2] $fingers [expr {[lindex $dev 7] eq "bare"}]]
 }
 
 # Net of a terminal role
@@ -388,6 +393,7 @@ proc row {body args} {
                 set px [expr {$x + $px}]
                 set py [expr {$base($index) + $py}]
                 set ty [expr {$track($channel) + [lsearch [dict get $nets $channel] $net] * $pitch}]
+                if {$channel == $diffusion && [lindex $dev 7] eq "bare"} { centred mcon $px $py 0.26 0.32 }
                 if {$channel == $diffusion} { via $px $py 1 2 0.26 0.32 } else { via $px $py 1 2 0.32 0.26 }
                 rect m2 [expr {$px - 0.1}] [expr {min($py, $ty)}] [expr {$px + 0.1}] [expr {max($py, $ty)}]
                 via $px $ty 2 3 0.32 0.4
@@ -634,15 +640,15 @@ row VSSA [lindex $lines 0]
 row VSSA [lindex $lines 1] [lindex $lines 2]
 
 # mirror load, each side in two halves across the diagonal
-set diode  {nfet_01v8 4 16 NM NM VSSA}
-set output {nfet_01v8 4 16 VOUT NM VSSA}
+set diode  {nfet_01v8 4 16 NM NM VSSA 1 bare}
+set output {nfet_01v8 4 16 VOUT NM VSSA 1 bare}
 set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
 row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
 bridge VSSA VSSA.c4 [expr {$y - 4.0}]
 
 # input pair in two-finger cells that share their sources, AABB BBAA
-set plus  {pfet_01v8 10 1 NM VCM TAIL 2}
-set minus {pfet_01v8 10 1 VOUT XG TAIL 2}
+set plus  {pfet_01v8 10 1 NM VCM TAIL 2 bare}
+set minus {pfet_01v8 10 1 VOUT XG TAIL 2 bare}
 set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
 set cells [list $dummy]
 for {set k 0} {$k < 8} {incr k} {
@@ -667,8 +673,8 @@ row VSSA {
 # feedback pair ABBA, each cell facing its neighbour with the same net
 set dummy {pfet_01v8 8 1 S S S}
 set left [expr {[riser_x X] - 9.0}]
-tight_row 0.3 0.8 S [list $dummy {pfet_01v8 8 1 S VOUT FA} {pfet_01v8 8 1 X X S} \
-                          {pfet_01v8 8 1 S X X} {pfet_01v8 8 1 FA VOUT S} $dummy]
+tight_row 0.3 0.8 S [list $dummy {pfet_01v8 8 1 S VOUT FA 1 bare} {pfet_01v8 8 1 X X S 1 bare} \
+                          {pfet_01v8 8 1 S X X 1 bare} {pfet_01v8 8 1 FA VOUT S 1 bare} $dummy]
 
 # ------------------------------------------------------------------------------
 # C1, C2, CL and Crep with a ring of dummies
