@@ -219,9 +219,10 @@ proc measure {layers x1 y1 x2 y2} {
     return [list [u [expr {($a + $c) / 2}]] [u [expr {($b + $d) / 2}]]]
 }
 
-# Returns {cell width height terminals}; each terminal is {role x y} from the
-# lower left, with role d, g or s for a transistor (sources on the even
-# contact strips from the left), t or b for a resistor or capacitor
+# Returns {cell width height terminals}; each terminal is {role x y ?reach?}
+# from the lower left, with role d, g or s for a transistor (sources on the
+# even contact strips from the left), t or b for a resistor or capacitor. A
+# source or drain may be tapped anywhere within reach of its strip's centre.
 proc device {model w l {nf 1} {bare 0}} {
     global made top
     set key $model/$w/$l/$nf/$bare
@@ -251,10 +252,16 @@ proc device {model w l {nf 1} {bare 0}} {
         lassign [measure ndc,pdc $x1 $y1 [expr {$x1 + $slice}] $y2] first sy
         lassign [measure ndc,pdc [expr {$x2 - $slice}] $y1 $x2 $y2] last
         lassign [measure pc $x1 $y1 $x2 $y2] - gy
+        box values $x1 $y1 [expr {$x1 + $slice}] $y2
+        select clear
+        select area ndc,pdc
+        lassign [select bbox] - low - high
+        select clear
+        set reach [expr {max(0.0, [u [expr {$high - $low}]] / 2.0 - 0.25)}]
         set step [expr {($last - $first) / $nf}]
         set pins {}
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend pins [list [expr {$k % 2 ? "d" : "s"}] [expr {$first + $k * $step}] $sy]
+            lappend pins [list [expr {$k % 2 ? "d" : "s"}] [expr {$first + $k * $step}] $sy $reach]
             if {$k < $nf} { lappend pins [list g [expr {$first + ($k + 0.5) * $step}] $gy] }
         }
     }
@@ -386,13 +393,14 @@ proc row {body args} {
             lassign [cell_of $dev] cell width tall pins
             if {$cell ne ""} { place $cell $x $base($index) $flip }
             foreach pin $pins {
-                lassign $pin role px py
+                lassign $pin role px py reach
                 set net [net_of $dev $role]
                 set channel [expr {$role in {g t} ? $gates : $diffusion}]
                 if {$flip} { set py [expr {$tall - $py}] }
                 set px [expr {$x + $px}]
                 set py [expr {$base($index) + $py}]
                 set ty [expr {$track($channel) + [lsearch [dict get $nets $channel] $net] * $pitch}]
+                if {$reach ne ""} { set py [expr {$py + ($ty > $py ? 1 : -1) * min($reach, abs($ty - $py))}] }
                 if {$channel == $diffusion && [lindex $dev 7] eq "bare"} { centred mcon $px $py 0.26 0.32 }
                 if {$channel == $diffusion} { via $px $py 1 2 0.26 0.32 } else { via $px $py 1 2 0.32 0.26 }
                 rect m2 [expr {$px - 0.1}] [expr {min($py, $ty)}] [expr {$px + 0.1}] [expr {max($py, $ty)}]
