@@ -23,6 +23,7 @@ set gap        0.6     ;# between devices in a row
 set row_space  1.2
 set left       2.0     ;# rows start here, the spine lies at negative x
 set row_right  ""      ;# when set, rows end here instead
+set upside     0       ;# a one-line row with sources and drains above
 set wide_nets  {VCM VSSA}
 set quiet_nets {VOUT X}  ;# tracks with a free slot on each side
 
@@ -319,7 +320,8 @@ proc ring {x1 y1 x2 y2 kind} {
 # ring, sources, drains, resistor bottoms and the body to tracks below it. A
 # row of two lines has its lower line upside down, and both lines share one
 # channel for sources and drains inside the ring. The row starts at left, or
-# ends at row_right when that is set.
+# ends at row_right when that is set; with upside set, a one-line row is
+# drawn upside down with its sources and drains above.
 
 set y 0.0
 
@@ -328,11 +330,11 @@ proc half_cell {line} {
 }
 
 proc row {body args} {
-    global y gap clearance ring_band row_space left row_right pitch quiet_nets
+    global y gap clearance ring_band row_space left row_right upside pitch quiet_nets
     set well [expr {[string match pfet* [lindex $args 0 0 0]] ? "n" : "p"}]
     set two [expr {[llength $args] == 2}]
-    set diffusion [expr {$two ? 1 : 0}]
-    set flips     [expr {$two ? {1 0} : {0}}]
+    set diffusion [expr {$two ? 1 : ($upside ? 2 : 0)}]
+    set flips     [expr {$two ? {1 0} : ($upside ? {1} : {0})}]
 
     # channel of each net: 0 below the ring, 1 between the lines, 2 above
     set nets [dict create 0 {} 1 {} 2 {}]
@@ -430,11 +432,12 @@ proc row {body args} {
     if {$two} {
         via $bx $by 1 2 0.26 0.32
     } else {
-        via $bx [expr {$ring_y1 + $ring_band / 2}] 1 2 0.26 0.32
-        rect m2 [expr {$bx - 0.1}] $by [expr {$bx + 0.1}] [expr {$ring_y1 + $ring_band / 2}]
+        set band_y [expr {$upside ? $ring_y2 - $ring_band / 2 : $ring_y1 + $ring_band / 2}]
+        via $bx $band_y 1 2 0.26 0.32
+        rect m2 [expr {$bx - 0.1}] [expr {min($by, $band_y)}] [expr {$bx + 0.1}] [expr {max($by, $band_y)}]
     }
     via $bx $by 2 3 0.32 0.4
-    centred mcon $bx [expr {$two ? $by : $ring_y1 + $ring_band / 2}] 0.26 0.26
+    centred mcon $bx [expr {$two ? $by : $band_y}] 0.26 0.26
     set near $bx
     set far $bx
     if {[dict exists $ends $body/$diffusion]} {
@@ -647,13 +650,6 @@ for {set r 0} {$r < 3} {incr r} {
 row VSSA [lindex $lines 0]
 row VSSA [lindex $lines 1] [lindex $lines 2]
 
-# mirror load, each side in two halves across the diagonal
-set diode  {nfet_01v8 4 16 NM NM VSSA 1 bare}
-set output {nfet_01v8 4 16 VOUT NM VSSA 1 bare}
-set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
-row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
-bridge VSSA VSSA.c4 [expr {$y - 4.0}]
-
 # input pair in two-finger cells that share their sources, AABB BBAA
 set plus  {pfet_01v8 10 1 NM VCM TAIL 2 bare}
 set minus {pfet_01v8 10 1 VOUT XG TAIL 2 bare}
@@ -663,8 +659,17 @@ for {set k 0} {$k < 8} {incr k} {
     lappend cells {*}[expr {$k % 2 ? [list $minus $minus $plus $plus] : [list $plus $plus $minus $minus]}]
 }
 set pair_y $y
+set upside 1
 tight_row 0.3 0.3 TAIL [lappend cells $dummy]
+set upside 0
 bridge VCM VCM.c4 [expr {$y - 4.0}]
+
+# mirror load, each side in two halves across the diagonal
+set diode  {nfet_01v8 4 16 NM NM VSSA 1 bare}
+set output {nfet_01v8 4 16 VOUT NM VSSA 1 bare}
+set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
+row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
+bridge VSSA VSSA.c4 [expr {$y - 4.0}]
 
 # feedback mirror, loop break and power-up switches, X pins at the X riser
 set left [expr {[riser_x X] - 18.5}]
