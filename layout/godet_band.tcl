@@ -424,7 +424,7 @@ proc row {body args} {
     # ring, well and body strap, on the side where the body's track ends
     ring $x1 $ring_y1 $x2 $ring_y2 $well
     if {$well eq "n"} {
-        rect nwell [expr {$x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+        rect nwell [expr {$x1 - 0.2}] [expr {$ring_y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$ring_y2 + 0.2}]
     }
     set bx [expr {$x1 + $ring_band / 2}]
     if {[end_x $body] > ($x1 + $x2) / 2} { set bx [expr {$x2 - $ring_band / 2}] }
@@ -660,7 +660,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 set pair_y $y
 set upside 1
-tight_row 0.3 0.3 TAIL [lappend cells $dummy]
+tight_row 0.0 0.3 TAIL [lappend cells $dummy]
 set upside 0
 bridge VCM VCM.c4 [expr {$y - 4.0}]
 
