@@ -508,7 +508,8 @@ proc mim_array {units rows {channel_tops {}}} {
             lappend bottoms $bottom
         }
         set tops [lsort -unique $tops]
-        set bottoms [lsort -unique $bottoms]
+        set bottoms [lmap net [lsort -unique $bottoms] { expr {$net in $::quiet_nets ? [list "" $net ""] : [list $net]} }]
+        set bottoms [concat {*}$bottoms]
         set channel_y [expr {$y + 1.6}]
         set cy [expr {$channel_y + [llength $bottoms] * 0.8 + 1.2 + $unit_y / 2}]
 
@@ -650,12 +651,12 @@ for {set r 0} {$r < 3} {incr r} {
 row VSSA [lindex $lines 0]
 row VSSA [lindex $lines 1] [lindex $lines 2]
 
-# input pair in two-finger cells that share their sources, AABB BBAA
-set plus  {pfet_01v8 10 1 NM VCM TAIL 2 bare}
-set minus {pfet_01v8 10 1 VOUT XG TAIL 2 bare}
+# input pair in four-finger cells that share their sources, AABB BBAA
+set plus  {pfet_01v8 10 1 NM VCM TAIL 4 bare}
+set minus {pfet_01v8 10 1 VOUT XG TAIL 4 bare}
 set dummy {pfet_01v8 10 1 TAIL TAIL TAIL}
 set cells [list $dummy]
-for {set k 0} {$k < 8} {incr k} {
+for {set k 0} {$k < 4} {incr k} {
     lappend cells {*}[expr {$k % 2 ? [list $minus $minus $plus $plus] : [list $plus $plus $minus $minus]}]
 }
 set pair_y $y
