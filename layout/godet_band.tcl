@@ -25,7 +25,7 @@ set left       2.0     ;# rows start here, the spine lies at negative x
 set row_right  ""      ;# when set, rows end here instead
 set upside     0       ;# a one-line row with sources and drains above
 set wide_nets  {VCM VSSA}
-set quiet_nets {VOUT X}  ;# tracks with a free slot on each side
+set quiet_nets {VOUT X} ;# tracks with a free slot on each side
 
 # Magic's internal unit is 5 nm
 proc i {um} { return [expr {round($um * 200)}] }
@@ -598,10 +598,10 @@ proc interleave {groups} {
 # ==============================================================================
 # godet_band
 # ==============================================================================
-# Floorplan: the DAC's unit fingers across the top; below them the C4 stage
-# under the capacitor array on the right, and the DAC's switches, buffers and
-# bias diode with the replica switches on the left. The nets between the two
-# sides meet on risers in the strip between them.
+# The DAC's unit fingers run across the top. Below them the C4 stage sits
+# under the capacitor array on the right; the DAC's buffers, switches,
+# cascodes and bias, the C4 bias and reset rows and the replica switches sit
+# on the left. Nets of both sides meet on risers in the strip between them.
 
 load $top
 
