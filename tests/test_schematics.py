@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = {
     "godet_ref":      "VDDA VSSA VPTAT VCM VMID IBAND0 IBAND1 IBAND2 IBAND3 IMUL0 IMUL1 IMUL2 IMUL3 IRGC ITIA ICMP",
-    "godet_c4":       "VIN VOUT VCM TAIL IFB VDDA VSSA",
-    "godet_trim_dac": "VDDA VSSA IBAND D4 D3 D2 D1 D0 REP_ON REP_HALF TAIL FB REP",
+    "godet_c4":       "VIN VOUT VCM TAIL IFB VCAS VDDA VSSA",
+    "godet_trim_dac": "VDDA VSSA IBAND D4 D3 D2 D1 D0 REP_ON REP_HALF TAIL FB REP VCAS",
     "godet_replica":  "VDDA VSSA IREP RST CHG SEL VREP",
     "godet_comp":     "INP INN CLK EN IBIAS OUT VDDA VSSA",
     "godet_mult":     "VIN VREF W3 W2 W1 W0 IBIAS OUT VDDA VSSA",
