@@ -19,10 +19,10 @@ A pfet_01v8 feedback element cannot be biased. Its source and drain sit at
 VCM = 0.55 V, and at 20 to 200 pA it needs a source-gate voltage of 0.55 V or
 more, so its gate would have to sit at or below VSSA. The low-threshold pfet
 needs 0.3 to 0.45 V at ss_cold and almost none at ff_hot, where its bias diode
-leaves saturation. The element is a gate-driven nfet_01v8 (W 2, L 8) instead,
-biased by 53 copies of itself on an nfet diode tied to VCM. Its gate sits 0.27
-to 0.53 V above VCM at every corner. This departs from the pfet feedback pair
-that the specification describes.
+leaves saturation. The first element was therefore a gate-driven nfet_01v8,
+biased by copies of itself on an nfet diode tied to VCM. It was replaced by the
+pfet feedback pair used as a transconductor (1.14), which needs no gate below
+its source and drain.
 
 1.2 Unit width
 --------------
@@ -113,8 +113,9 @@ code 16, the C4 stage gives -3.7% and +3.5% (kappa of the pair and the
 feedback element against temperature, which the replica does not see), the
 replica-to-tail ratio about 1.1% in the same direction (the tail units' drain
 follows VDDA while the replica's sits near 0.2 V), and the non-MIM share of the
-replica capacitance about 1%. Cascoding the unit drains and a feedback ratio
-that follows kappa are not built yet.
+replica capacitance about 1%. The replica-to-tail term is removed by the DAC
+cascodes (1.15), and the element's term by the feedback pair (1.14); the
+spread that remains is in 5.3.
 
 1.12 Bias line settling at power-up
 -----------------------------------
@@ -141,6 +142,53 @@ nfet's own threshold 1.5 to 2%. The replica-to-tail ratio gave only 0.1 to
 feedback nfet and its copies L 16. The larger pair loads the floating node and
 pulled f0 down 4.5%, which 48 bias copies instead of 53 restore. The spread is
 now 1.4 to 2.2% (one sigma) and every sample lies within 5.3%.
+
+1.14 Pfet pair feedback element
+-------------------------------
+A scratch run at ss_cold (1 kHz band, code 17, 10 mV at its 947 Hz centre) put
+-29.2 dBc of second harmonic at the C4 output, growing 5 dB for each doubling
+of the input. With the gate-driven nfet replaced by a linear resistor of its
+own small-signal conductance (4.3 nS), the same run gave -45.0 dBc. The
+element's current, IF (1 - exp(-v/UT)) across the 16 mV output swing, was the
+source. Its conductance also departed from IF/UT differently at each corner,
+it followed the C4 offset because its copies sat on VCM and its source on X,
+and after a 100 mV burst it rectified, so the output took 1.5 ms to recover.
+The element is now the specification's pfet feedback pair, used as a
+transconductor: a pfet_01v8 pair (W 16, L 1, two fingers, bodies on their
+common source) senses VOUT against X and puts IT tanh(kappa v / 2 UT) into X
+through an nfet mirror, so it has no even orders and no dependence on the
+stage offset. Its tail is IFB/20, carried by a cascoded pfet mirror from one
+more unit of the nfet diodes on IFB. A W 1, L 4 pair lost kappa with current
+density (0.63 in band 3 at ss_cold), so the pair is wide and short. Because
+the mirror gate PG coupled up to VDDA at the supply ramp, the tail arrived
+milliseconds late; a 1 pF capacitor from PG to VSSA makes it start low, so
+the diode pulls it up at once. The IFB-gated power-up switches opened while
+the C4 tail was still charging, and the tail's rise coupled 0.1 V into X. Two
+current comparators now hold the switches until IFB is within about 50 mV of
+its level, and C2 is released after VOUT. THD at 10 mV is -46.4 dBc at
+ss_cold, -46.8 dBc at tt and -50.0 dBc at ff_hot (bench thd, schematic). The
+element does not load VOUT as the nfet did, so the C4 peak rose from 4.3 to
+5.5 dB and the band's peak gain to 12.7 to 13.4 dB.
+
+1.15 Cascoded trim DAC
+----------------------
+The tail units' drains sat at the C4 tail node, 0.35 to 0.8 V below VDDA,
+while the replica units' drains sat near 1 V behind the replica switches. At
+L 10.6 in weak inversion the two arrays therefore gave different currents
+through drain-induced barrier lowering: the replica carried 3.9% more than
+four tail fingers at tt, and the ratio moved with VDDA and with the replica
+ramp. Every unit group of the tail, feedback and replica arrays now has a pfet
+cascode ahead of its steering switches, one W 7.5, L 0.5 finger per unit
+finger, so all groups share one current density. Their gates share the line
+VCAS, set by eight cascode fingers that carry IBAND/2 from a copy of half the
+bias diode. In weak inversion the units' source-drain voltage is then UT
+times the log of the current-density ratio, 6 to 7 UT at every corner. The
+replica-to-tail ratio is 1.000 at tt and moves less than 0.01% between 1.62
+and 1.98 V at ff and 70 C; the output current moves at most 0.06% from 0.2 to
+1.35 V out. At ss_cold, band 3, code 31, the tail cascode keeps 0.18 V and the
+units 0.15 V. The units give about 6% less current at the lower drain
+voltage, so the trimmed codes rose by 3 to 4. The C4 stage's tail mirror
+shares VCAS.
 
 2. Signal path and reference
 ============================
