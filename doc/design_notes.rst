@@ -329,8 +329,22 @@ been tried.
 
 5.2 Drift without recalibration
 -------------------------------
-Every band's centre falls with temperature between 0 and 70 C, band 0 most
-(11.4% at tt). The cause has not been found. The row is a stretch row.
+With the codes held from a trim at 27 C, every band's centre falls between
+0 and 70 C (bench drift at tt, schematic): -11.5%, -10.8%, -9.0% and -6.6% for
+bands 0 to 3 against the 6% stretch row. Scratch runs at tt split it by cause.
+The band input current from the reference lags PTAT by 3.65% over the range,
+because RREF's res_high_po has a positive temperature coefficient (93.6 nA at
+0 C, 101.5 nA at 27 C, 113.3 nA at 70 C against 92.3, 101.5 and 116.0 nA for
+PTAT). With the band input current held exactly PTAT and the code fixed, the
+DAC's unit current relative to it falls by 11.1%, because the bias-line diode
+is short and wide (W 412, L 0.5) while the units are long (W 7.5, L 10.6), and
+the ratio of their current densities moves with temperature. The C4 stage's
+centre per unit of Itail/UT rises by 4.85%, about half of it from kappa of its
+two pfet pairs (0.752 at 0 C, 0.772 at 70 C). The sum, -9.9%, matches the
+1 kHz band. The DAC term is not removed: the diode must pass about 3000 times
+a unit's current so that 100 nA x 2^b slews the 80 pF bias line within the
+1 ms wait (1.12), and a diode of unit fingers would need about 3000 of them.
+The row is a stretch row and gates nothing.
 
 6. Bank waveform
 ================
