@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 3220 230 0 1 {name=l65 lab=X}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l66 lab=X}
 C {devices/lab_pin.sym} 3220 200 0 1 {name=l67 lab=S}
 T {bodies on S, so the C4 offset moves neither half} 3260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MD W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MD W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,8 +132,8 @@ C {devices/lab_pin.sym} 3220 370 0 1 {name=l68 lab=FA}
 C {devices/lab_pin.sym} 3220 430 0 1 {name=l69 lab=VSSA}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l70 lab=FA}
 C {devices/lab_pin.sym} 3220 400 0 1 {name=l71 lab=VSSA}
-T {mirror load at W/L = 1/19, which lifts FA toward X and halves the drain-voltage imbalance against W 2 L 4 (2 mV instead of 3 mV of VOUT offset at tt); 3.4 um2 keeps the mirror pole about 10 f0 away, since a larger gate raised the C4 peak} 3260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MO W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror load W 1 L 16: its mismatch scales the pair's transconductance, and at W 0.42 L 8 it doubled the band's sigma; a larger gate puts the mirror pole near f0 and peaks the stage} 3260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MO W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 4020 230 0 1 {name=l81 lab=VCM}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l82 lab=IFB}
 C {devices/lab_pin.sym} 4020 200 0 1 {name=l83 lab=VSSA}
 T {one more diode unit sinks IFB/20 from the pfet diode} 4060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 400 0 0 {name=MPD W=2 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4000 400 0 0 {name=MPD W=8 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} 4020 370 0 1 {name=l84 lab=VDDA}
 C {devices/lab_pin.sym} 4020 430 0 1 {name=l85 lab=PDD}
 C {devices/lab_pin.sym} 3980 400 0 0 {name=l86 lab=PG}
 C {devices/lab_pin.sym} 4020 400 0 1 {name=l87 lab=VDDA}
-T {pfet diode, the unit of the DAC bias line's kind, 32 um2 for matching against MPT; small gate so that CPG outweighs its pull toward VDDA at the ramp} 4060 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 600 0 0 {name=MCD W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {pfet diode W 8 L 16, 128 um2 so that the PD to PT ratio adds about 1% to IT's sigma; with PG low at the ramp it still pulls PG up within 0.1 ms at ss_cold} 4060 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 600 0 0 {name=MCD W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 4020 630 0 1 {name=l89 lab=PG}
 C {devices/lab_pin.sym} 3980 600 0 0 {name=l90 lab=VCAS}
 C {devices/lab_pin.sym} 4020 600 0 1 {name=l91 lab=VDDA}
 T {cascode on the diode as well as on MPT, so both drains sit at the same voltage and IT = IFB/20 within 0.5% at every corner and supply} 4060 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 800 0 0 {name=MPT W=2 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4000 800 0 0 {name=MPT W=8 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 4020 830 0 1 {name=l93 lab=PTD}
 C {devices/lab_pin.sym} 3980 800 0 0 {name=l94 lab=PG}
 C {devices/lab_pin.sym} 4020 800 0 1 {name=l95 lab=VDDA}
 T {tail source of the pair} 4060 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1000 0 0 {name=MCT W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1000 0 0 {name=MCT W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -132,7 +132,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=RF1 W=0.35 L=24.3 model=res_
 C {devices/lab_pin.sym} 1500 570 0 1 {name=l59 lab=OUT}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l60 lab=f1}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l61 lab=VSSA}
-T {RF 11 x 25k = 275k, RF / RREF = 11 / 8 sets gm_w x RF near 2.4} 1540 640 0 0 0.2 0.2 {}
+T {RF 10 x 25k = 250k, RF / RREF = 10 / 8 sets gm_w x RF near 2.2, for a band peak near 12 dB with the feedback pair's C4 peak of 5.9 dB} 1540 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=RF2 W=0.35 L=24.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l62 lab=f1}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l63 lab=f2}
@@ -167,12 +167,8 @@ C {devices/lab_pin.sym} 1500 930 0 1 {name=l84 lab=f9}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l85 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=RF10 W=0.35 L=24.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 870 0 1 {name=l86 lab=f9}
-C {devices/lab_pin.sym} 1800 930 0 1 {name=l87 lab=f10}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=l87 lab=IN}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l88 lab=VSSA}
-C {sky130_fd_pr/res_high_po.sym} 2100 900 0 0 {name=RF11 W=0.35 L=24.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 870 0 1 {name=l89 lab=f10}
-C {devices/lab_pin.sym} 2100 930 0 1 {name=l90 lab=IN}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l91 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RB W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l92 lab=IN}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l93 lab=INS}
