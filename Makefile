@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG     := signoff/godet.toml
+CONFIGS    := signoff/godet.toml signoff/godet_band.toml
 PYTHON     ?= python3
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -14,7 +15,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlist rtl bank test pytest signoff pending clean \
         recalibration overdrive vptat_sweep crossings mismatch
 
-all: netlist rtl
+all: netlist rtl layout
 
 # ------------------------------------------------------------------------------
 # Schematics to SPICE
@@ -83,8 +84,9 @@ bank: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them failed
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -165,10 +165,19 @@ milliseconds late; a 1 pF capacitor from PG to VSSA makes it start low, so
 the diode pulls it up at once. The IFB-gated power-up switches opened while
 the C4 tail was still charging, and the tail's rise coupled 0.1 V into X. Two
 current comparators now hold the switches until IFB is within about 50 mV of
-its level, and C2 is released after VOUT. THD at 10 mV is -46.4 dBc at
-ss_cold, -46.8 dBc at tt and -50.0 dBc at ff_hot (bench thd, schematic). The
-element does not load VOUT as the nfet did, so the C4 peak rose from 4.3 to
-5.5 dB and the band's peak gain to 12.7 to 13.4 dB.
+its level, and C2 is released after VOUT. The element does not load VOUT as
+the nfet did, so the C4 peak rose from 4.3 to about 5.9 dB, and RF is ten
+units instead of eleven (2.2).
+
+Under 20 mismatch samples at ss_cold the trimmed centre's sigma rose to 2.1
+to 3.6% with this element. Its transconductance scales with the tail mirror's
+ratio and with the nfet mirror's gain, and both were small devices (tail
+mirror W 2, L 16; nfet mirror W 0.42, L 8). A band-level proxy of the trimmed
+centre (12 samples at tt) gave 2.18% with those sizes, 1.70% with the nfet
+mirror at W 2, L 16 and 1.27% with the tail mirror at W 8, L 16 as well. The
+larger nfet mirror put its pole near f0 and peaked the stage by 0.4 dB, so it
+is W 1, L 16 (1.26%). THD at 10 mV is -43.5 dBc at ss_cold, -43.5 dBc at tt
+and -46.1 dBc at ff_hot (bench thd, schematic).
 
 1.15 Cascoded trim DAC
 ----------------------
@@ -205,6 +214,10 @@ a source-gate voltage of 0.30 V at tt and 0.44 V at ss_cold.
 The pfet pair reaches a gm/Id of only about 19 per volt, so RF = RREF could not
 give gm_w x RF = 2.4 at Iw = 0.9 uA. RF is 11 units of 25 kOhm against 8 in
 RREF (RF / RREF = 11/8), which gives 2.40 at tt.
+
+With the feedback pair the C4 peak rose to about 5.9 dB, which took the band's
+peak gain to 13.8 dB at ff_hot. RF is now ten units (RF / RREF = 10/8), and
+the band bench gives 12.2 to 13.0 dB (schematic).
 
 2.3 Multiplier input at VCM
 ---------------------------
