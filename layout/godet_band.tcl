@@ -26,6 +26,7 @@ set row_right  ""      ;# when set, rows end here instead
 set upside     0       ;# a one-line row with sources and drains above
 set wide_nets  {VCM VSSA}
 set quiet_nets {VOUT X} ;# tracks with a free slot on each side
+set quiet_last 0       ;# when set, quiet tracks last and the body track first
 
 # Magic's internal unit is 5 nm
 proc i {um} { return [expr {round($um * 200)}] }
@@ -224,9 +225,9 @@ proc measure {layers x1 y1 x2 y2} {
 # from the lower left, with role d, g or s for a transistor (sources on the
 # even contact strips from the left), t or b for a resistor or capacitor. A
 # source or drain may be tapped anywhere within reach of its strip's centre.
-proc device {model w l {nf 1} {bare 0}} {
+proc device {model w l {nf 1} {bare 0} {turned 0}} {
     global made top
-    set key $model/$w/$l/$nf/$bare
+    set key $model/$w/$l/$nf/$bare/$turned
     if {[info exists made($key)]} { return $made($key) }
     load scratch[array size made]
     box values 0 0 0 0
@@ -240,11 +241,23 @@ proc device {model w l {nf 1} {bare 0}} {
         magic::gencell sky130::sky130_fd_pr__$model m w $w l $l nf $nf guard 0 botc 0
     }
     set cell [cellname list self]
-    load scratch[array size made]
+    if {$turned} {
+        load ${cell}_turned
+        box values 0 0 0 0
+        getcell $cell 270
+        select top cell
+        expand
+        set cell [cellname list self]
+    } else {
+        load scratch[array size made]
+    }
     select top cell
     lassign [box values] x1 y1 x2 y2
     set half [expr {($y1 + $y2) / 2}]
-    if {[string match res_* $model]} {
+    set middle [expr {($x1 + $x2) / 2}]
+    if {[string match res_* $model] && $turned} {
+        set pins [list [list t {*}[measure xpc $x1 $y1 $middle $y2]] [list b {*}[measure xpc $middle $y1 $x2 $y2]]]
+    } elseif {[string match res_* $model]} {
         set pins [list [list t {*}[measure xpc $x1 $half $x2 $y2]] [list b {*}[measure xpc $x1 $y1 $x2 $half]]]
     } elseif {[string match cap_* $model]} {
         set pins [list [list t {*}[measure mimcap $x1 $y1 $x2 $y2]] [list b {*}[measure m3 $x1 $y1 $x2 $y2]]]
@@ -272,12 +285,15 @@ proc device {model w l {nf 1} {bare 0}} {
 }
 
 # Cell of one device entry: {model w l drain gate source ?fingers? ?bare?},
-# {model w l top bottom} or {space width}. A bare transistor has its source
-# and drain strips in li only, with m1 just at the stubs, which takes about
-# half the strip-to-strip and strip-to-gate capacitance away.
+# {model w l top bottom ?turned?} or {space width}. A bare transistor has its
+# source and drain strips in li only, with m1 just at the stubs, which takes
+# about half the strip-to-strip and strip-to-gate capacitance away. A turned
+# resistor lies on its side with its top terminal on the left.
 proc cell_of {dev} {
     if {[lindex $dev 0] eq "space"} { return [list "" [lindex $dev 1] 0 {}] }
-    if {[string match {[rc][ea][sp]_*} [lindex $dev 0]]} { return [device {*}[lrange $dev 0 2]] }
+    if {[string match {[rc][ea][sp]_*} [lindex $dev 0]]} {
+        return [device {*}[lrange $dev 0 2] 1 0 [expr {[lindex $dev 5] eq "turned"}]]
+    }
     set fingers [expr {[llength $dev] > 6 ? [lindex $dev 6] : 1}]
     return [device {*}[lrange $dev 0 2] $fingers [expr {[lindex $dev 7] eq "bare"}]]
 }
@@ -330,7 +346,7 @@ proc half_cell {line} {
 }
 
 proc row {body args} {
-    global y gap clearance ring_band row_space left row_right upside pitch quiet_nets
+    global y gap clearance ring_band row_space left row_right upside pitch quiet_nets quiet_last
     set well [expr {[string match pfet* [lindex $args 0 0 0]] ? "n" : "p"}]
     set two [expr {[llength $args] == 2}]
     set diffusion [expr {$two ? 1 : ($upside ? 2 : 0)}]
@@ -361,9 +377,20 @@ proc row {body args} {
     }
     foreach channel {0 1 2} {
         set order {}
+        set quiet {}
         foreach net [lsort -unique [dict get $nets $channel]] {
-            if {$net in $quiet_nets} { lappend order "" $net "" } else { lappend order $net }
+            if {$net ni $quiet_nets} {
+                lappend order $net
+            } elseif {$quiet_last} {
+                lappend quiet "" $net
+            } else {
+                lappend order "" $net ""
+            }
         }
+        if {$quiet_last && $body in $order} {
+            set order [concat [list $body] [lsearch -all -inline -not -exact $order $body]]
+        }
+        if {$quiet ne {}} { set order [concat $order $quiet] }
         dict set nets $channel $order
     }
     set inside [expr {$ring_band + $clearance}]
@@ -453,16 +480,6 @@ proc row {body args} {
     }
     set y [expr {$track(2) + [llength [dict get $nets 2]] * $pitch + $row_space}]
     return [list $x1 $x2]
-}
-
-# A row drawn with its own device gap and ring clearance
-proc tight_row {spacing inset body args} {
-    global gap clearance
-    lassign [list $gap $clearance] saved_gap saved_clearance
-    lassign [list $spacing $inset] gap clearance
-    set edges [row $body {*}$args]
-    lassign [list $saved_gap $saved_clearance] gap clearance
-    return $edges
 }
 
 # A row drawn with its own device gap and ring clearance
@@ -672,17 +689,23 @@ set dummy  {nfet_01v8 4 16 VSSA VSSA VSSA}
 row VSSA [list $dummy $diode $output $dummy] [list $dummy $output $diode $dummy]
 bridge VSSA VSSA.c4 [expr {$y - 4.0}]
 
-# feedback mirror, loop break and power-up switches, X pins at the X riser
-set left [expr {[riser_x X] - 18.5}]
-row VSSA {
-    {nfet_01v8 0.42 8 FA FA VSSA}
-    {nfet_01v8 0.42 8 X FA VSSA}
-    {space 0.3}
-    {res_high_po_0p35 0.35 0.7 XG X}
-    {space 0.3}
-    {nfet_01v8 0.42 4 VOUT NRSX X}
-    {nfet_01v8 0.42 4 VCM NRST VOUT}
-}
+# feedback mirror ABBA in half-width cells below, loop break and power-up
+# switches above, with the X pins of both lines at the X riser
+set dummy      [list nfet_01v8 0.5 16 VSSA VSSA VSSA]
+set loop_break {res_high_po_0p35 0.35 0.7 XG X turned}
+set width      [lindex [cell_of $dummy] 1]
+set tap        [lindex [lsearch -index 0 -inline [lindex [cell_of $loop_break] 3] b] 1]
+set offset     [expr {(3 * $width + 1.5 * $gap - $tap + 0.3) / 1.5}]
+set left       [expr {[riser_x X] - $ring_band - $clearance - 3 * $width - 2.5 * $gap}]
+
+# The mirror's FA and VSSA lines span the row under the VOUT track, so the
+# quiet tracks go to the top of the shared channel, away from them.
+set quiet_last 1
+row VSSA [list $dummy {nfet_01v8 0.5 16 FA FA VSSA} {nfet_01v8 0.5 16 X FA VSSA} \
+               {nfet_01v8 0.5 16 VSSA FA X} {nfet_01v8 0.5 16 VSSA FA FA} $dummy] \
+         [list [list space $offset] $loop_break {space 0.3} \
+               {nfet_01v8 0.42 4 VOUT NRSX X} {nfet_01v8 0.42 4 VCM NRST VOUT}]
+set quiet_last 0
 
 # feedback pair ABBA, each cell facing its neighbour with the same net
 set dummy {pfet_01v8 8 1 S S S}
@@ -752,9 +775,9 @@ set row_right ""
 
 # bias line diode and its half copy for the cascode bias, in fingers of a
 # quarter of the drawn width
-set dummy {pfet_01v8 12.875 0.5 VDDA VDDA VDDA}
-row VDDA [concat [list $dummy] [lrepeat 32 {pfet_01v8 12.875 0.5 IBAND IBAND VDDA}] \
-              [lrepeat 16 {pfet_01v8 12.875 0.5 NBIAS IBAND VDDA}] [list $dummy]]
+set dummy {pfet_01v8 10.125 0.5 VDDA VDDA VDDA}
+row VDDA [concat [list $dummy] [lrepeat 32 {pfet_01v8 10.125 0.5 IBAND IBAND VDDA}] \
+              [lrepeat 16 {pfet_01v8 10.125 0.5 NBIAS IBAND VDDA}] [list $dummy]]
 
 # group cascodes, each as wide as its group, and the cascode bias diode
 proc cascodes {groups} {
@@ -774,15 +797,22 @@ row VDDA [concat [cascodes {RK 118}] [list {pfet_01v8 7.5 0.5 VCAS VCAS VDDA 8}]
 row VDDA [cascodes {R4 64 R3 32 R2 16 R1 8 R0 4 RH 2}]
 set row_right ""
 
-# C4 reset pull-downs, and the tail and diode mirrors on PG with the reset
-# pull-ups and cascodes
+# C4 reset pull-downs, then the cascodes, and the diode and tail mirrors on
+# PG in half-width cells ABBA between the reset pull-ups; the cascodes have
+# two fingers so that the row keeps the height of the mirror cells
 set row_right $left_end
 set dummy {nfet_01v8 8 16 VSSA VSSA VSSA}
 row VSSA [list $dummy {nfet_01v8 8 16 NRST IFB VCM} {nfet_01v8 8 16 NRSX IFB VCM} $dummy]
-set dummy {pfet_01v8 2 16 VDDA VDDA VDDA}
-row VDDA [list {pfet_01v8 2 1 PG VCAS PDD} {pfet_01v8 2 1 S VCAS PTD} $dummy \
-              {pfet_01v8 2 16 NRST PG VDDA} {pfet_01v8 2 16 PDD PG VDDA} \
-              {pfet_01v8 2 16 PTD PG VDDA} {pfet_01v8 2 16 NRSX PG VDDA} $dummy]
+row VDDA {
+    {pfet_01v8 4 1  PG   VCAS PDD 2}
+    {pfet_01v8 4 1  S    VCAS PTD 2}
+    {pfet_01v8 2 16 NRST PG   VDDA}
+    {pfet_01v8 4 16 VDDA PG   PDD}
+    {pfet_01v8 4 16 PTD  PG   VDDA}
+    {pfet_01v8 4 16 VDDA PG   PTD}
+    {pfet_01v8 4 16 PDD  PG   VDDA}
+    {pfet_01v8 2 16 VDDA PG   NRSX}
+}
 
 # replica switches beside the Crep row
 set y [expr {max($y, [lindex $span(CREP.r) 0] - 6.0)}]
