@@ -107,7 +107,7 @@ BAND_LEAVES := build/xschem/godet_c4.spice build/xschem/godet_trim_dac.spice \
 
 .PHONY: layout layout-png
 
-layout: build/layout/godet_band.gds build/band/godet_band.spice
+layout: build/layout/godet_band.gds build/band/godet_band.spice build/extracted/godet_band_merged.spice
 
 # Magic exits with 0 after a script error, so the GDS itself is the test
 build/layout/godet_band.gds: layout/godet_band.tcl
@@ -121,6 +121,12 @@ build/layout/godet_band.gds: layout/godet_band.tcl
 build/band/godet_band.spice: spice/godet_band.spice $(BAND_LEAVES)
 	@mkdir -p $(@D)
 	grep -hv '^C' $^ > $@
+
+# Generated file: Magic's extraction through sign-off, with the fingers of each
+# group merged back into one device, which is the netlist that the benches simulate
+build/extracted/godet_band_merged.spice: build/layout/godet_band.gds build/band/godet_band.spice layout/merge_fingers.tcl
+	signoff extract layout/extract.toml godet_band > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/godet_band.spice $@
 
 layout-png: doc/img/godet_band_layout.png
 
