@@ -325,6 +325,19 @@ band measured a stage biased like band 0. The bench now drives 800 nA through
 the band cell, whose loop-break nodes it reaches by their schematic names in
 the drawn band too. The margin is 77 to 79 degrees at the three corners.
 
+4.5 Extracted fingers
+---------------------
+Magic extracts every finger of the drawn band as its own device, 1062 in all
+against 142 in the schematic, and a trim of the extracted band at tt took
+17 minutes against 2.5 for the schematic. The fingers also carried ngspice's
+default gmin on every junction, about 1 pA per volt each, which moved band 0
+by several percent and made the replica's repeat at one code differ by
+0.6 mV. layout/merge_fingers.tcl merges fingers on the same four nets and of
+the same size back into one device of nf fingers with summed junctions, as the
+schematic draws them, and sign-off simulates that netlist (it passes the
+match against the schematic and keeps all of Magic's capacitance). The trim
+takes about 3.5 minutes a corner. Every simulation also runs at gmin 1e-15.
+
 5. Rows still missed
 ====================
 
