@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 3180 600 0 0 {name=l74 lab=FA}
 C {devices/lab_pin.sym} 3220 600 0 1 {name=l75 lab=VSSA}
 T {mirror output on X} 3260 580 0 0 0.2 0.2 {}
 T {tail of the pair} 4000 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MBIAS[19:0] W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MBIAS[17:0] W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,16 +151,25 @@ C {devices/lab_pin.sym} 4020 -30 0 1 {name=l76 lab=IFB}
 C {devices/lab_pin.sym} 4020 30 0 1 {name=l77 lab=VCM}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l78 lab=IFB}
 C {devices/lab_pin.sym} 4020 0 0 1 {name=l79 lab=VSSA}
-T {20 diodes on VCM take IFB, so IT = IFB/20; the count puts the band centre at code 16 within 2.5% of the gate-driven element's at tt, ss_cold and ff_hot; 640 um2 of gate lets IFB reach its level about 1 ms sooner than the 48 copies did} 4060 -20 0 0 0.2 0.2 {}
+T {18 diodes on VCM take IFB, so IT = IFB/18; the count centres the band with MSK cascoded; 576 um2 of gate lets IFB reach its level sooner than the 48 copies of the gate-driven element did} 4060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MSK W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4020 170 0 1 {name=l80 lab=PG}
+C {devices/lab_pin.sym} 4020 170 0 1 {name=l80 lab=SKD}
 C {devices/lab_pin.sym} 4020 230 0 1 {name=l81 lab=VCM}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l82 lab=IFB}
 C {devices/lab_pin.sym} 4020 200 0 1 {name=l83 lab=VSSA}
-T {one more diode unit sinks IFB/20 from the pfet diode} 4060 180 0 0 0.2 0.2 {}
+T {one more diode unit sinks IFB/18 from the pfet diode} 4060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=MSC W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4620 170 0 1 {name=l144 lab=PG}
+C {devices/lab_pin.sym} 4620 230 0 1 {name=l145 lab=SKD}
+C {devices/lab_pin.sym} 4580 200 0 0 {name=l146 lab=IFB}
+C {devices/lab_pin.sym} 4620 200 0 1 {name=l147 lab=VSSA}
+T {cascode on the sink, gate on IFB and 16 times the sink's W/L, so MSK's drain sits about 3 UT above VCM at every supply; with its drain on PG, 0.3 V at ss and 1.62 V against 0.7 V at ff and 1.98 V, IT/IFB moved 4.9% and -4.5% across process} 4660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 400 0 0 {name=MPD W=8 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -323,3 +332,11 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 5600 1370 0 1 {name=l142 lab=VCAS}
 C {devices/lab_pin.sym} 5600 1430 0 1 {name=l143 lab=VSSA}
 T {wire load} 5630 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5600 1600 0 0 {name=CWK
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 5600 1570 0 1 {name=l148 lab=SKD}
+C {devices/lab_pin.sym} 5600 1630 0 1 {name=l149 lab=VSSA}
+T {wire load} 5630 1590 0 0 0.2 0.2 {}
