@@ -372,6 +372,37 @@ a unit's current so that 100 nA x 2^b slews the 80 pF bias line within the
 1 ms wait (1.12), and a diode of unit fingers would need about 3000 of them.
 The row is a stretch row and gates nothing.
 
+5.3 Corner spread of the trimmed centre
+---------------------------------------
+The trim fixes Itail/C against the clock and UT, so whatever else moves the
+C4 stage's centre per unit of Itail/UT moves the trimmed centre. A band-level
+proxy (1 kHz band at code 20 with an ideal PTAT input current, the trimmed
+centre taken as f0 x VPTAT / Vrep, schematic) splits the spread by cause.
+Three attempts were made, each measured with the trim bench at the three
+corners.
+
+1. The DAC cascodes (1.15) removed the replica-to-tail term. With the old
+   element the trimmed centre spread -5.2% to +4.8% (schematic).
+2. The pfet pair element (1.14) removed the element's own departure from
+   IF/UT but made the centre follow kappa of both pairs (f0 about
+   sqrt(kappa_fb kappa_main)), and kappa rises from 0.752 at 0 C to 0.772 at
+   70 C. Its tail ratio IT/IFB also moved with process and supply, because
+   the sink MSK had its drain on PG (0.3 V at ss and 1.62 V, 0.7 V at ff and
+   1.98 V): the proxy moved -3.3% at ss and +2.9% at ff with nominal passives.
+   The trimmed centre spread -10.4% (2 kHz band, ss_cold) to +7.8% (250 Hz
+   band, ff_hot) on the extracted band.
+3. A cascode on MSK (gate on IFB, 16 times its W/L) holds its drain a few UT
+   above VCM, which cuts the process term of the proxy to -1.1% and +1.1%.
+   The temperature term stays at -2.2% at 0 C and +3.3% at 70 C: kappa gives
+   about half, and the ratio of the IFB diodes to the sink the rest.
+
+Two terms are not removed. Kappa of both pfet pairs falls 3.5% from band 0's
+current density to band 3's, so band 3 trims 4 to 5% below band 0 at every
+corner; the replica sees only current and cannot take it out. The
+temperature term above would need the trim to see kappa, for example a
+comparison against a voltage in n UT rather than the bench's PTAT voltage,
+which the specification does not ask for.
+
 6. Bank waveform
 ================
 
