@@ -123,10 +123,18 @@ build/band/godet_band.spice: spice/godet_band.spice $(BAND_LEAVES)
 	grep -hv '^C' $^ > $@
 
 # Generated file: Magic's extraction through sign-off, with the fingers of each
-# group merged back into one device, which is the netlist that the benches simulate
+# group merged back into one device, which is the netlist that the benches simulate.
+# A layout that does not match its schematic gets no merged netlist but still
+# builds, so that sign-off's LVS is the check that refuses it.
 build/extracted/godet_band_merged.spice: build/layout/godet_band.gds build/band/godet_band.spice layout/merge_fingers.tcl
-	signoff extract layout/extract.toml godet_band > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
-	tclsh layout/merge_fingers.tcl build/extracted/godet_band.spice $@
+	@rm -f $@
+	@if signoff extract layout/extract.toml godet_band > build/layout/extract.log 2>&1; then \
+	  tclsh layout/merge_fingers.tcl build/extracted/godet_band.spice $@; \
+	elif grep 'does not match the schematic' build/layout/extract.log; then \
+	  echo "no merged netlist until the layout matches"; \
+	else \
+	  tail -20 build/layout/extract.log; exit 1; \
+	fi
 
 layout-png: doc/img/godet_band_layout.png
 

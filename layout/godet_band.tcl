@@ -652,21 +652,33 @@ riser FA       [expr {[between 2] - 4.8}]
 # C4 stage, from the bottom up to the array
 # ------------------------------------------------------------------------------
 
-set region {X X  VOUT VOUT  XG XG  NM NM  FA FA  VCM VCM.c4  VSSA VSSA.c4  VIN VIN}
+set region {X X  VOUT VOUT  XG XG  NM NM  FA FA  VCM VCM.c4  VSSA VSSA.c4  VIN VIN  SKD -}
 foreach net $shared { lappend region $net $net.r }
 set left $array_left
 
-# sink from the IFB line: 20 diodes with the mirror output amid them
-set copy  {nfet_01v8 2 16 IFB IFB VCM}
-set dummy {nfet_01v8 2 16 VSSA VSSA VSSA}
-set lines {}
-for {set r 0} {$r < 3} {incr r} {
-    set fingers [list $dummy $copy $copy $copy]
-    lappend fingers [expr {$r == 1 ? {nfet_01v8 2 16 PG IFB VCM} : $copy}]
-    lappend lines [lappend fingers $copy $copy $copy $dummy]
-}
-row VSSA [lindex $lines 0]
-row VSSA [lindex $lines 1] [lindex $lines 2]
+# sink from the IFB line: 18 diodes with the mirror output amid them, and
+# its cascode above it in four fingers of the unit's height
+set copy    {nfet_01v8 2 16 IFB IFB VCM}
+set dummy   {nfet_01v8 2 16 VSSA VSSA VSSA}
+set sink    {nfet_01v8 2 16 SKD IFB VCM}
+set cascode {nfet_01v8 2 4 PG IFB SKD 4}
+
+# The centre cells of the lower lines move right until the sink's drain lies
+# under the cascode's middle source, which keeps SKD short and straight and
+# every copy's stub clear of the cascode's strips.
+set drain  [lindex [cell_of $sink] 3 2 1]
+set middle [lindex [cell_of $cascode] 3 4 1]
+set shift  [list space [expr {[half_cell [list $dummy]] + $middle - $drain}]]
+set side   [list $dummy $copy $copy $copy]
+set other  [list $copy $copy $copy $dummy]
+
+# The cascode widens the upper line; starting the sink rows 0.1 um left of the
+# array keeps their ring's implant inside the finger rows' right edge.
+set left [expr {$array_left - 0.1}]
+row VSSA [concat $side [list $shift $dummy $shift] $other]
+row VSSA [concat $side [list $shift $sink $shift] $other] \
+         [concat $side [list {space 0} $cascode] $other]
+set left $array_left
 
 # input pair in four-finger cells that share their sources, AABB BBAA
 set plus  {pfet_01v8 10 1 NM VCM TAIL 4 bare}
