@@ -70,7 +70,7 @@ vptat_sweep: all
 crossings: all
 	@mkdir -p build/sweeps
 	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) || exit 1; \
+	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
 	done | tee build/sweeps/crossings.log
 
 # ------------------------------------------------------------------------------

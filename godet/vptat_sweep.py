@@ -65,6 +65,10 @@ def run(session_factory=None):
     for step in STEPS:
         scale = 1.0 + step * lsb()
         bank.session.command(f"alter vptat_src dc = {nominal * scale:.6f}")
+
+        # every search starts from the reset code, as the logic's does after RST_N
+        for band in range(4):
+            bank.set_code(band, trim.NOMINAL)
         search = trim.Search(bank, slots)
         found, _ = trim.trim_all(search)
         search.finish()
