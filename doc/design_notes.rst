@@ -199,6 +199,24 @@ units 0.15 V. The units give about 6% less current at the lower drain
 voltage, so the trimmed codes rose by 3 to 4. The C4 stage's tail mirror
 shares VCAS.
 
+1.16 Reset time of a trial
+--------------------------
+The trim bench repeats band 0's first trial at the end of the search. At
+ss_cold the repeat charged the replica 410 uV higher than the first trial at
+the same code (the project row trim_repeat allows 400 uV). In the first trial
+the code had been set since the operating point, while in the repeat it had
+changed from 21 to 16 one period before the charge. The difference between
+the two ramps grew over the first four periods of the charge and then stayed
+flat, so the replica current still carried the previous code for about two
+periods after the change. The unit bias line, which carries about 80 pF of
+gates (1.12), is the likely node and was not probed. One such error flipped
+band 0's last decision at ss_cold (margin +0.15 mV at code 21, where the
+settled current gives -0.53 mV), which set code 20 and -4.9% instead of code
+21 and -3.0%. The logic now holds the replica in reset for two periods after
+each code change, so the sequence takes 167 periods (5.1 ms) instead of the
+plan's 147. With two periods the repeat differs by 19 uV at ss_cold (scratch
+run of the trim bench, extracted band, no mismatch).
+
 2. Signal path and reference
 ============================
 

@@ -15,6 +15,11 @@ BANDS   = (250.0, 500.0, 1000.0, 2000.0)
 LABELS  = ("250", "500", "1k", "2k")
 NOMINAL = 16
 WINDOWS = (8, 4, 2, 1)
+# Each trial holds the replica in reset for two periods after its code is set.
+# At ss_cold the replica current still carries the previous code for about two
+# periods after a change: one period of reset left 410 uV of it in the charge,
+# two leave 19 uV (design notes 1.16).
+RESET_PERIODS = 2
 
 
 # ------------------------------------------------------------------------------
@@ -101,15 +106,16 @@ RESUMES = 3
 
 def schedule():
     """(band, start, strobe) of every trial slot in time order: five a band,
+    each a reset of RESET_PERIODS and a charge window,
     then band 0's first trial again to show that a code repeats its charge."""
     slots = []
     time = PERIOD
     for band in range(4):
         for _ in range(BITS):
-            strobe = time + PERIOD * (1 + WINDOWS[band])
+            strobe = time + PERIOD * (RESET_PERIODS + WINDOWS[band])
             slots.append((band, time, strobe))
             time = strobe
-    slots.append((0, time, time + PERIOD * (1 + WINDOWS[0])))
+    slots.append((0, time, time + PERIOD * (RESET_PERIODS + WINDOWS[0])))
     return slots
 
 
@@ -130,8 +136,8 @@ def control_sources(slots, vdd):
     charge = [(0.0, 0)]
     select = {band: [(0.0, 0)] for band in range(4)}
     for band, start, strobe in slots:
-        reset += [(start, 1), (start + PERIOD, 0)]
-        charge += [(start, 0), (start + PERIOD, 1)]
+        reset += [(start, 1), (start + RESET_PERIODS * PERIOD, 0)]
+        charge += [(start, 0), (start + RESET_PERIODS * PERIOD, 1)]
         for other in range(4):
             select[other].append((start, 1 if other == band else 0))
     end = slots[-1][2]

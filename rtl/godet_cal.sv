@@ -26,6 +26,9 @@ module godet_cal (
     localparam logic [4:0]  MID_CODE    = 5'd16;
     localparam logic [19:0] RESET_CODES = {4{MID_CODE}};
     localparam logic [4:0]  BIAS_WAIT   = 5'd31;   // 32 periods
+    // The replica is held in reset for two periods after each code change,
+    // so that the DAC's current has settled before the charge window opens
+    localparam logic [4:0]  RESET_WAIT  = 5'd1;    // 2 periods
 
     typedef enum logic [2:0] {
         IDLE,
@@ -110,6 +113,7 @@ module godet_cal (
                 SETTLE:
                     if (count == 5'd0) begin
                         phase_next     = RESET;
+                        count_next     = RESET_WAIT;
                         band_next      = 2'd0;
                         bit_index_next = 3'd4;
                         codes_next     = first_trial(codes, 2'd0);
@@ -117,10 +121,13 @@ module godet_cal (
                         count_next = count - 5'd1;
                     end
 
-                RESET: begin
-                    phase_next = CHARGE;
-                    count_next = window_count(band);
-                end
+                RESET:
+                    if (count == 5'd0) begin
+                        phase_next = CHARGE;
+                        count_next = window_count(band);
+                    end else begin
+                        count_next = count - 5'd1;
+                    end
 
                 CHARGE:
                     if (count == 5'd0)
@@ -135,10 +142,12 @@ module godet_cal (
 
                     if (bit_index != 3'd0) begin
                         phase_next     = RESET;
+                        count_next     = RESET_WAIT;
                         bit_index_next = bit_index - 3'd1;
                         codes_next     = set_bit(codes_next, band, bit_index - 3'd1, 1'b1);
                     end else if (band != 2'd3) begin
                         phase_next     = RESET;
+                        count_next     = RESET_WAIT;
                         band_next      = band + 2'd1;
                         bit_index_next = 3'd4;
                         codes_next     = first_trial(codes_next, band + 2'd1);

@@ -121,8 +121,9 @@ def test_schedule_windows_follow_band_order():
     slots = trim.schedule()
     assert len(slots) == 21
     lengths = [(strobe - start) / trim.PERIOD for _, start, strobe in slots]
-    assert lengths[:5] == pytest.approx([9] * 5)
-    assert lengths[15:20] == pytest.approx([2] * 5)
+    # two periods of reset, then the band's window of 8, 4, 2 or 1 periods
+    assert lengths[:5] == pytest.approx([10] * 5)
+    assert lengths[15:20] == pytest.approx([3] * 5)
     assert [band for band, _, _ in slots[:20]] == [b for b in range(4) for _ in range(5)]
     assert all(slots[i][2] == slots[i + 1][1] for i in range(20))
 
@@ -134,9 +135,11 @@ def test_controls_reset_then_charge_each_slot():
     times, levels = values[0::2], values[1::2]
     start = slots[0][1]
     assert np.interp(start + 0.5 * trim.PERIOD, times, levels) == 0
-    assert np.interp(start + 1.5 * trim.PERIOD, times, levels) == pytest.approx(1.8)
+    assert np.interp(start + 1.5 * trim.PERIOD, times, levels) == 0
+    assert np.interp(start + 2.5 * trim.PERIOD, times, levels) == pytest.approx(1.8)
     reset = [float(v) for v in sources["rep_rst"][4:-1].split()]
-    assert np.interp(start + 0.5 * trim.PERIOD, reset[0::2], reset[1::2]) == pytest.approx(1.8)
+    assert np.interp(start + 1.5 * trim.PERIOD, reset[0::2], reset[1::2]) == pytest.approx(1.8)
+    assert np.interp(start + 2.5 * trim.PERIOD, reset[0::2], reset[1::2]) == 0
     select = [float(v) for v in sources["sel3"][4:-1].split()]
     assert np.interp(slots[0][2] - 1e-6, select[0::2], select[1::2]) == 0
     assert np.interp(slots[17][2] - 1e-6, select[0::2], select[1::2]) == pytest.approx(1.8)
