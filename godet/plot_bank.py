@@ -20,7 +20,7 @@ def plot(folder, output):
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(time * 1e3, vout, linewidth=0.6)
     top.set_ylabel("VOUT (V)")
-    top.set_title("GODET bank at tt, 250 Hz tone of 10 mV peak, w0 = +7 (schematic)")
+    top.set_title("GODET bank at tt, 250 Hz tone of 10 mV peak, w0 = +7 (extracted band)")
     top.grid(True, linewidth=0.3)
     bottom.plot(time * 1e3, done, color="tab:red", linewidth=0.8)
     bottom.set_ylabel("CAL_DONE (V)")
