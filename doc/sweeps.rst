@@ -1,0 +1,332 @@
+.. ============================================================================
+.. sweeps.rst -- records of the sweeps that run outside CI
+.. ============================================================================
+
+===============
+GODET sweeps
+===============
+
+The sweeps below are too long for CI and run as make targets on
+``sweeps/godet_sweeps.toml``, which adds the range crossings, three sweep
+benches and their rows to the sign-off configuration. Every figure comes from
+the bank with the drawn band extracted (fingers merged, section 4.5 of the
+design notes) and every other block from its schematic. Each section names
+the commit that it ran on. A row of the sweeps that is missed is listed in
+``signoff/pending``.
+
+1. Range crossings
+==================
+
+``make crossings`` runs each block's shortest bench at four corners that the
+specified ranges allow beside the three sign-off corners, without mismatch
+samples. The trim ran on commit dcfd981 and the other benches on 3f22b97,
+which differs from it only in the Makefile and the VPTAT sweep bench. Both
+held the replica in reset for one period per trial (design notes 1.16). The table below gives the crossing corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 20
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temp (C)
+     - Resistors, capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.98
+     - 0
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.98
+     - 70
+     - high
+   * - ss_cold_rc_low
+     - ss
+     - 1.62
+     - 0
+     - low
+
+Every row of the reference, cascode, TIA, C4 stage and band benches holds at
+the four crossings, as the next table shows (worst value over the four).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 38
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - pm_c4 (deg)
+     - at least 55
+     - 70.9
+     - ff_hot_lv
+   * - pm_rgc (deg)
+     - at least 55
+     - 87.9
+     - ff_hot_lv
+   * - pm_tia (deg)
+     - at least 55
+     - 62.6
+     - ff_hot_lv
+   * - pm_reference (deg)
+     - at least 55
+     - 72.7
+     - ff_hot_lv
+   * - startup_reference (us)
+     - at most 200
+     - 20.9
+     - ss_cold_rc_low
+   * - peak_gain (dB)
+     - 10 to 14
+     - 12.16 to 13.10
+     - ss_cold_rc_low, ff_hot_rc_high
+   * - tail_headroom (V)
+     - at least 0.15
+     - 0.362
+     - ss_cold_rc_low
+
+The trim misses at fast transistors with high passives and runs out of code
+at slow transistors with low passives. The table gives the codes and trimmed
+centres of the four bands (250 Hz to 2 kHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Corner
+     - Codes
+     - Trimmed centre error (%)
+   * - ss_cold_hv
+     - 19, 18, 16, 15
+     - -3.9, -4.0, -6.8, -8.4
+   * - ff_hot_lv
+     - 21, 19, 17, 14
+     - +4.4, +3.8, +3.9, +1.9
+   * - ff_hot_rc_high
+     - 31, 31, 31, 31
+     - -22.3, -20.1, -16.9, -13.1
+   * - ss_cold_rc_low
+     - 0, 0, 0, 0
+     - -5.7, -3.9, -2.8, -2.6
+
+The code a band needs goes with the product of the poly resistance (the band
+input current is VPTAT/RREF) and the MIM capacitance (the replica), and with
+the ratio of the short bias-line diode to the long unit fingers, which moves
+with the MOS corner. At the three sign-off corners these terms partly cancel
+and the codes stay near 20. With fast transistors and high passives the
+band needs about 25% more tail current than code 31 gives, and the centres
+land 13 to 22% low. With slow transistors and low passives it needs less than
+code 0, so the centres land 2.6 to 5.7% low with no code left for mismatch.
+The trim range, 30 to 61 units, does not cover these crossings. Covering them needs a wider range
+(a sixth bit, or a smaller offset K with a finer LSB) or a reference current
+that follows the MIM capacitance, which is not built. The case is listed in
+``signoff/pending``.
+
+2. Overdrive
+============
+
+``make overdrive`` ran on commit 3f22b97, with one period of reset per trial.
+It trims the bank, sets every weight to +7, applies a 100 mV tone at 700 Hz
+for seven periods, and compares the output after the tone with the
+small-signal response to a 10 mV tone scaled by ten. The table gives the
+figures at the two extreme corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - least cascode current over its quiet level
+     - at least 0.2
+     - 0.39
+     - 0.45
+   * - recovery after the tone (ms)
+     - at most 1
+     - 1.24
+     - 1.00
+   * - VOUT swing during the tone (mV peak to peak)
+     -
+     - 1184
+     - 1179
+
+The regulated cascode keeps 39% of its current, so the summing node never
+cuts off (design review R7). The output swings from rail to rail and the
+feedback pairs saturate at their tail current, so each band's floating node
+drifts during the tone. After the tone the output differs from the scaled
+linear response by more than 5% of its peak for 1.24 ms at ss_cold and
+1.00 ms at ff_hot, which is the high-pass time constant of band 0 (about
+1.3 ms) acting on that drift. The row is missed and listed in
+``signoff/pending``.
+
+3. VPTAT sweep
+==============
+
+``make vptat_sweep`` ran on commit ba50aac at ss_cold and ff_hot. It trims
+the bank at five levels of VPTAT, from one LSB below nominal to one LSB above
+in half-LSB steps (one LSB is 1/46 of VPTAT at code 16), with every search
+starting from the reset code. The error of each centre is taken against its
+target scaled with VPTAT, since the centre follows VPTAT. The table gives the
+codes of the four bands (250 Hz to 2 kHz) at each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - VPTAT step (LSB)
+     - Codes at ss_cold
+     - Codes at ff_hot
+   * - -1.0
+     - 21, 19, 18, 16
+     - 20, 19, 16, 14
+   * - -0.5
+     - 21, 19, 18, 16
+     - 20, 18, 16, 13
+   * - 0
+     - 21, 19, 18, 16
+     - 20, 18, 16, 13
+   * - +0.5
+     - 21, 19, 17, 16
+     - 20, 18, 16, 13
+   * - +1.0
+     - 20, 19, 17, 16
+     - 20, 18, 16, 13
+
+The next table holds the figures to the rows of the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 21 21
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - largest code change for a half-LSB step
+     - at most 1
+     - 1
+     - 1
+   * - code falls while VPTAT rises
+     - 0
+     - 2
+     - 2
+   * - largest spread of a band's centre error (%)
+     - at most 3
+     - 1.91
+     - 2.26
+   * - centre error of largest magnitude (%)
+     -
+     - -9.16
+     - +6.03
+
+Every code moves by one at most and the error of each band spreads by no
+more than one LSB, so the rounding holds its budget (design review R3).
+VPTAT also sets the reference current (IREF = VPTAT/RREF), so the band
+current and the replica's target move together and a code ideally stays
+put. In two bands at each corner the code fell by one as VPTAT rose, which
+means that the band current rose slightly faster than VPTAT. The row that
+asks the code never to fall assumed a fixed current and is missed; it stays
+as written and is listed in ``signoff/pending``. A sweep of the comparator's
+threshold alone would need VPTAT on two pins and is not built.
+
+4. Mismatch at the extreme corners
+==================================
+
+``make mismatch`` ran the trim bench with 20 fixed-seed mismatch samples at
+ss_cold and at ff_hot on commit ba50aac. The table gives the trimmed centre
+error of each band over the 20 samples of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 14 14 22
+
+   * - Band
+     - Mean (%)
+     - Sigma (%)
+     - Worst (%)
+     - Mean - 3 sigma (%)
+     - Mean + 3 sigma (%)
+     - Samples outside 10%
+   * - ss_cold 250 Hz
+     - -4.38
+     - 1.33
+     - -6.79
+     - -8.38
+     - -0.39
+     - none
+   * - ss_cold 500 Hz
+     - -5.40
+     - 1.19
+     - -7.77
+     - -8.98
+     - -1.82
+     - none
+   * - ss_cold 1 kHz
+     - -6.70
+     - 1.79
+     - -10.37
+     - -12.06
+     - -1.34
+     - sample 19
+   * - ss_cold 2 kHz
+     - -8.36
+     - 1.30
+     - -10.56
+     - -12.26
+     - -4.46
+     - samples 3, 10, 19
+   * - ff_hot 250 Hz
+     - +4.60
+     - 1.47
+     - +6.67
+     - +0.18
+     - +9.02
+     - none
+   * - ff_hot 500 Hz
+     - +4.80
+     - 1.32
+     - +6.93
+     - +0.84
+     - +8.76
+     - none
+   * - ff_hot 1 kHz
+     - +4.11
+     - 1.21
+     - +5.84
+     - +0.48
+     - +7.74
+     - none
+   * - ff_hot 2 kHz
+     - +2.91
+     - 1.52
+     - +5.52
+     - -1.64
+     - +7.47
+     - none
+
+At ff_hot every sample lands within 10% and so does the 3-sigma spread. At
+ss_cold four band results in three samples miss (-10.3 to -10.6%), and the
+3-sigma spread of the 1 kHz and 2 kHz bands reaches -12%. The sigma is 1.2 to
+1.8% at both corners, so the misses come from the systematic part: every
+band lands low at ss_cold, and the 2 kHz band lands about 4.5% below the
+250 Hz band at both corners (the nominal runs of the same sweep give -3.0
+and -9.1% at ss_cold, +4.4 and +1.9% at ff_hot). Design notes 5.3 gives the corner spread and its three
+attempts. The band-to-band offset is not explained yet. The case is listed in
+``signoff/pending``.
+
+The same runs repeat band 0's first trial at the end of each search. The
+nominal runs give 19 uV at ss_cold and 31 uV at ff_hot, but the mismatch
+samples reach 463 uV at ss_cold (two of 20 above the 400 uV of the project
+row trim_repeat) and 362 uV at ff_hot. Sign-off judges that row at the
+nominal corners only, so the sample figures are listed in
+``signoff/pending`` with the cause not found.
