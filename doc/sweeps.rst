@@ -330,3 +330,34 @@ samples reach 463 uV at ss_cold (two of 20 above the 400 uV of the project
 row trim_repeat) and 362 uV at ff_hot. Sign-off judges that row at the
 nominal corners only, so the sample figures are listed in
 ``signoff/pending`` with the cause not found.
+
+5. Recalibration
+================
+
+``make recalibration`` ran on commit ba50aac at tt. The bank is calibrated
+by the logic after EN, EN falls at 14.0 ms and rises again at 14.5 ms, and a
+250 Hz tone of 10 mV runs throughout with band 0 at +7. The table holds the
+figures to the rows of the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 18 30
+
+   * - Row
+     - Limit
+     - tt
+   * - largest code change against the first calibration
+     - at most 1
+     - 0 (codes 21, 19, 16, 14 both times)
+   * - calibration done after the second EN (ms)
+     - at most 10
+     - 5.17
+   * - rises of CAL_DONE after the second EN
+     - exactly 1
+     - 1
+   * - 250 Hz amplitude 10 to 14 ms after the second EN against before (%)
+     - at most 5
+     - 0.62
+
+CAL_DONE falls 0.07 ms after EN rises again, once the logic has synchronised
+EN, stays low during the search and rises once.
