@@ -320,9 +320,9 @@ ss_cold four band results in three samples miss (-10.3 to -10.6%), and the
 1.8% at both corners, so the misses come from the systematic part: every
 band lands low at ss_cold, and the 2 kHz band lands about 4.5% below the
 250 Hz band at both corners (the nominal runs of the same sweep give -3.0
-and -9.1% at ss_cold, +4.4 and +1.9% at ff_hot). Design notes 5.3 gives the corner spread and its three
-attempts. The band-to-band offset is not explained yet. The case is listed in
-``signoff/pending``.
+and -9.1% at ss_cold, +4.4 and +1.9% at ff_hot). Design notes 5.3 gives the corner spread, its three
+attempts and the cause of the band-to-band offset (kappa of the pfet pairs
+falls with current density, which the replica cannot see).
 
 The same runs repeat band 0's first trial at the end of each search. The
 nominal runs give 19 uV at ss_cold and 31 uV at ff_hot, but the mismatch

@@ -660,7 +660,7 @@ set left $array_left
 # its cascode above it in four fingers of the unit's height
 set copy    {nfet_01v8 2 16 IFB IFB VCM}
 set dummy   {nfet_01v8 2 16 VSSA VSSA VSSA}
-set sink    {nfet_01v8 2 16 SKD IFB VCM}
+set sink    {nfet_01v8 2.06 16 SKD IFB VCM}
 set cascode {nfet_01v8 2 4 PG IFB SKD 4}
 
 # The centre cells of the lower lines move right until the sink's drain lies

@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 4020 -30 0 1 {name=l76 lab=IFB}
 C {devices/lab_pin.sym} 4020 30 0 1 {name=l77 lab=VCM}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l78 lab=IFB}
 C {devices/lab_pin.sym} 4020 0 0 1 {name=l79 lab=VSSA}
-T {18 diodes on VCM take IFB, so IT = IFB/18; the count centres the band with MSK cascoded; 576 um2 of gate lets IFB reach its level sooner than the 48 copies of the gate-driven element did} 4060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MSK W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {18 diodes on VCM take IFB and MSK is 3% wider than one, so IT = 1.03 IFB/18; the count and the 3% centre the trimmed band between ss_cold and ff_hot; 576 um2 of gate lets IFB reach its level sooner than the 48 copies of the gate-driven element did} 4060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MSK W=2.06 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
