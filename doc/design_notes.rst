@@ -430,7 +430,10 @@ two extremes sat 3.6% apart from zero, so three ss_cold samples missed 10%
 while ff_hot kept 3% of room. The sink MSK is now 3% wider than one IFB diode
 (W 2.06 against 2), which raises IT/IFB by 3% and every trimmed centre by
 1.5%. A trim at ss_cold without mismatch moved from -3.0, -5.0, -5.6 and
--9.1% to -1.5, -3.5, -4.1 and -7.7% (scratch run, extracted band).
+-9.1% to -1.5, -3.5, -4.1 and -7.7% (scratch run, extracted band). The
+second mismatch run put the worst band means at -6.83% and +6.85%, but one
+ff_hot sample still landed at +11.47%, since the centred spread leaves about
+2 sigma on each side.
 
 6. Bank waveform
 ================

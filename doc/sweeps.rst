@@ -242,9 +242,16 @@ threshold alone would need VPTAT on two pins and is not built.
 4. Mismatch at the extreme corners
 ==================================
 
-``make mismatch`` ran the trim bench with 20 fixed-seed mismatch samples at
-ss_cold and at ff_hot on commit ba50aac. The table gives the trimmed centre
-error of each band over the 20 samples of each corner.
+``make mismatch`` runs the trim bench with 20 fixed-seed mismatch samples at
+ss_cold and at ff_hot. It ran twice. The first run (commit ba50aac) found
+every band low at ss_cold and high at ff_hot, with the worst band means at
+-8.36% (2 kHz band, ss_cold) and +4.80% (500 Hz band, ff_hot). Four band
+results in three ss_cold samples missed 10% (-10.3 to -10.6%) and ff_hot held
+every sample (worst +6.93%). The feedback pair's sink was then widened by 3%
+to centre the two extremes (design notes 5.4). The table gives the second
+run (commit 850f013), with the trimmed centre error of each band over the 20
+samples of each corner. Changing the netlist changed the mismatch draws, so
+the samples of the two runs are not the same parts.
 
 .. list-table::
    :header-rows: 1
@@ -258,77 +265,80 @@ error of each band over the 20 samples of each corner.
      - Mean + 3 sigma (%)
      - Samples outside 10%
    * - ss_cold 250 Hz
-     - -4.38
-     - 1.33
-     - -6.79
-     - -8.38
-     - -0.39
+     - -2.40
+     - 2.08
+     - -8.47
+     - -8.64
+     - +3.84
      - none
    * - ss_cold 500 Hz
-     - -5.40
-     - 1.19
-     - -7.77
-     - -8.98
-     - -1.82
+     - -3.43
+     - 1.71
+     - -6.29
+     - -8.55
+     - +1.69
      - none
    * - ss_cold 1 kHz
-     - -6.70
-     - 1.79
-     - -10.37
-     - -12.06
-     - -1.34
-     - sample 19
-   * - ss_cold 2 kHz
-     - -8.36
-     - 1.30
-     - -10.56
-     - -12.26
-     - -4.46
-     - samples 3, 10, 19
-   * - ff_hot 250 Hz
-     - +4.60
-     - 1.47
-     - +6.67
-     - +0.18
-     - +9.02
+     - -4.77
+     - 1.27
+     - -6.75
+     - -8.57
+     - -0.96
      - none
+   * - ss_cold 2 kHz
+     - -6.83
+     - 1.40
+     - -9.56
+     - -11.01
+     - -2.64
+     - none
+   * - ff_hot 250 Hz
+     - +6.85
+     - 1.87
+     - +11.47
+     - +1.25
+     - +12.46
+     - sample 17
    * - ff_hot 500 Hz
-     - +4.80
-     - 1.32
-     - +6.93
-     - +0.84
-     - +8.76
+     - +6.41
+     - 1.80
+     - +9.90
+     - +1.01
+     - +11.80
      - none
    * - ff_hot 1 kHz
-     - +4.11
-     - 1.21
-     - +5.84
-     - +0.48
-     - +7.74
+     - +5.74
+     - 1.28
+     - +8.30
+     - +1.90
+     - +9.57
      - none
    * - ff_hot 2 kHz
-     - +2.91
-     - 1.52
-     - +5.52
-     - -1.64
-     - +7.47
+     - +4.61
+     - 1.45
+     - +7.77
+     - +0.25
+     - +8.96
      - none
 
-At ff_hot every sample lands within 10% and so does the 3-sigma spread. At
-ss_cold four band results in three samples miss (-10.3 to -10.6%), and the
-3-sigma spread of the 1 kHz and 2 kHz bands reaches -12%. The sigma is 1.2 to
-1.8% at both corners, so the misses come from the systematic part: every
-band lands low at ss_cold, and the 2 kHz band lands about 4.5% below the
-250 Hz band at both corners (the nominal runs of the same sweep give -3.0
-and -9.1% at ss_cold, +4.4 and +1.9% at ff_hot). Design notes 5.3 gives the corner spread, its three
-attempts and the cause of the band-to-band offset (kappa of the pfet pairs
-falls with current density, which the replica cannot see).
+One band result of 160 misses: the 250 Hz band of ff_hot sample 17 lands at
++11.47%. Its untrimmed centre was +6.7%, yet its replica asked for code 18,
+so the mismatch that moved it lies in the C4 stage and not in the replica
+path. The worst band means now sit at -6.83% and +6.85%, so the systematic
+spread is centred, but it takes 13.7% of the 20% window. What is left for
+mismatch is 3.2% on each side, which is 1.7 sigma of the 250 Hz band at
+ff_hot and 2.3 sigma of the 2 kHz band at ss_cold, and the 3-sigma spread
+reaches -11.0% at ss_cold and +12.5% at ff_hot. The systematic
+part comes from kappa (design notes 5.3): the corner term, and the 2 kHz band
+landing 2 to 4.5% below the 250 Hz band because kappa falls with current
+density, which the replica cannot see. The case is listed in
+``signoff/pending``.
 
 The same runs repeat band 0's first trial at the end of each search. The
-nominal runs give 19 uV at ss_cold and 31 uV at ff_hot, but the mismatch
-samples reach 463 uV at ss_cold (two of 20 above the 400 uV of the project
-row trim_repeat) and 362 uV at ff_hot. Sign-off judges that row at the
-nominal corners only, so the sample figures are listed in
+nominal runs give 19 uV at ss_cold and 31 uV at ff_hot, but the samples of
+the second run reach 475 uV at ss_cold (six of 20 above the 400 uV of the
+project row trim_repeat) and 386 uV at ff_hot. Sign-off judges that row at
+the nominal corners only, so the sample figures are listed in
 ``signoff/pending`` with the cause not found.
 
 5. Recalibration
