@@ -47,7 +47,7 @@ build/rtl/godet_cal_cosim.vvp: rtl/godet_cal.sv rtl/godet_cal_cosim.sv
 
 SWEEPS    := sweeps/godet_sweeps.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
-CROSSING_BENCHES := band c4_loop rgc_loop tia_loop ref_loop startup trim
+CROSSING_BENCHES := band c4_loop rgc_loop tia_loop ref_loop startup trim thd
 
 # 20 fixed-seed mismatch samples of the trim at both extreme corners
 mismatch: all

@@ -21,7 +21,11 @@ the commit that it ran on. A row of the sweeps that is missed is listed in
 specified ranges allow beside the three sign-off corners, without mismatch
 samples. The trim ran on commit dcfd981 and the other benches on 3f22b97,
 which differs from it only in the Makefile and the VPTAT sweep bench. Both
-held the replica in reset for one period per trial (design notes 1.16). The table below gives the crossing corners.
+held the replica in reset for one period per trial (design notes 1.16). The
+THD bench joined the target later and ran on commit e4cba0c, whose band has
+the wider sink of design notes 5.4; its figures at the four crossings are
+-40.9 (ss_cold_hv), -42.8 (ff_hot_lv), -45.0 (ff_hot_rc_high) and -39.4 dBc
+(ss_cold_rc_low), so THD keeps more than 9 dB of margin. The table below gives the crossing corners.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +95,10 @@ the four crossings, as the next table shows (worst value over the four).
    * - tail_headroom (V)
      - at least 0.15
      - 0.362
+     - ss_cold_rc_low
+   * - thd (dBc), 10 mV at the 1 kHz centre
+     - at most -30
+     - -39.4
      - ss_cold_rc_low
 
 The trim misses at fast transistors with high passives and runs out of code
