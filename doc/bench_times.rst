@@ -10,10 +10,14 @@ GODET bench times
 =============
 
 The table below gives the wall time of each bench at the tt corner, read from
-the run folders of one whole ``signoff run signoff/godet.toml`` on a fresh
-clone (8 cores, every bench and corner sharing them, so a time includes waits
-for a core). It is a benchmark and gates nothing. The whole run, netlisting
-and pytest included, took 22.5 minutes. The bank bench sets the length.
+the run folders of one whole CI run (``.ci/run`` on a fresh clone of commit
+e4cba0c, 8 cores). In that commit the two sign-off configurations ran side by
+side, so every bench of both shared the cores, and a time includes waits for
+a core. It is a benchmark and gates nothing. The whole run, netlisting,
+layout, extraction and pytest included, took 46.8 minutes against the aim of
+30 minutes. The run before it, with the configurations one after the other
+and one period of reset per trial, took 48 minutes. Running them side by side
+gained little, so the Makefile runs them one after the other again.
 
 .. list-table::
    :header-rows: 1
@@ -23,37 +27,45 @@ and pytest included, took 22.5 minutes. The bank bench sets the length.
      - Time (s)
      - What runs
    * - band
-     - 11
+     - 25
      - operating point and .ac of the 1 kHz band through the summing path
    * - c4_loop
-     - 3
+     - 12
      - double injection in the 2 kHz C4 stage
    * - rgc_loop
-     - 8
+     - 9
      - double injection in the regulated cascode
    * - tia_loop
-     - 11
+     - 8
      - double injection in the TIA
    * - ref_loop
-     - 6
+     - 7
      - double injection in the reference loop
    * - startup
-     - 32
+     - 48
      - supply ramp from 0 V and the reference current's settling
    * - noise
-     - 75
+     - 240
      - .noise of the whole bank, all weights at +7
    * - trim
-     - 151
+     - 349
      - static search of all bands in one paused transient, two .ac sweeps
-       (each of the 20 mismatch samples takes about as long)
+       (each of the 20 mismatch samples took 353 to 575 s)
    * - thd
-     - 272
+     - 490
      - trim, .ac, then a transient at the 1 kHz band's centre
    * - drift
-     - 187
+     - 396
      - trim, then .ac at 0 C and 70 C
    * - bank
-     - 842
+     - 1378
      - static trim beside an 18 ms transient of the bank with the logic and a
        6.5 ms supply run
+   * - trim_drawn
+     - 342 to 607
+     - the trim bench on the drawn band alone, 20 mismatch samples at tt
+       (signoff/godet_band.toml)
+
+The bank bench sets the length of the run. Sign-off starts it after the trim
+rows' 20 mismatch samples, so it began 23 minutes into the spec check and
+ended the run 23 minutes later.

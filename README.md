@@ -26,44 +26,81 @@ whole number of clock periods and compares it with VPTAT.
 
 ## 1. Results
 
-Each row below is a row of the specification or of the project, with its
-limit and the figures of one whole `signoff run signoff/godet.toml` on a fresh
-clone. Every figure comes from the schematic (no model, no extracted layout).
-The bench that made a figure is named in its row. `signoff/pending` lists
-every row that is not met or not built yet.
+### 1.1 Sign-off rows
 
-| row | bench | limit | tt | ss_cold | ff_hot |
-|-----|-------|-------|----|---------|--------|
-| centre after trim, 250 Hz (%) | trim | -10 to 10 | +0.2 | -5.1 | +4.8 |
-| centre after trim, 500 Hz (%) | trim | -10 to 10 | -0.5 | -5.0 | +4.2 |
-| centre after trim, 1 kHz (%) | trim | -10 to 10 | +0.5 | -5.9 | +4.2 |
-| centre after trim, 2 kHz (%) | trim | -10 to 10 | -1.4 | -5.7 | +1.3 |
-| centre after trim, 20 mismatch samples (%) | trim | -10 to 10 | -4.6 to +6.2 | | |
-| peak gain, 1 kHz band at +7 (dB) | band | 10 to 14 | 11.88 | 11.42 | 12.09 |
-| THD, 10 mV at the 1 kHz centre (dBc) | thd | at most -30 | -29.96 | -29.66 | -31.25 |
-| calibration done after EN (ms) | bank | at most 10 | 4.55 | 4.55 | 4.55 |
-| 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | 0.15 | 0.18 | 0.04 |
-| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | 11.74 | 11.31 | 12.33 |
-| analog supply current (uA) | bank | at most 30 | 19.3 | | |
-| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | -1.4 | -4.4 | +2.9 |
-| largest code step between logic and static trim | bank | at most 1 | 1 | 0 | 1 |
-| phase margin, regulated cascode (deg) | rgc_loop | at least 55 | 87.8 | 88.1 | 87.5 |
-| phase margin, TIA (deg) | tia_loop | at least 55 | 69.2 | 75.7 | 61.0 |
-| phase margin, reference (deg) | ref_loop | at least 55 | 73.8 | 74.9 | 72.6 |
-| phase margin, C4 stage, 2 kHz band (deg) | c4_loop | at least 55 | 79.6 | 80.1 | 79.1 |
-| reference start-up (us) | startup | at most 200 | 20.1 | 21.4 | 20.0 |
-| smallest pfet tail VSD (V) | band | at least 0.15 | 0.68 | 0.39 | 1.01 |
-| input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | 215 | | |
-| centre drift 0 to 70 C (%), stretch | drift | at most 6 | 11.4 | 10.3 | 12.3 |
+Each row below is a row of the specification or of the project, with its
+limit and the figures of one whole CI run (`.ci/run` on a fresh clone of
+commit e4cba0c, both configurations). The column "source" says where a figure
+comes from. "Extracted" means the bank with the drawn band taken from its
+extracted layout (fingers merged) and every other block from its schematic.
+"Schematic" means a bench of schematic blocks alone. No figure comes from a
+model yet. `signoff/pending` lists every row that is not met or not built.
+
+| row | bench | limit | source | tt | ss_cold | ff_hot |
+|-----|-------|-------|--------|----|---------|--------|
+| centre after trim, 250 Hz (%) | trim | -10 to 10 | extracted | +3.0 | -1.5 | +6.0 |
+| centre after trim, 500 Hz (%) | trim | -10 to 10 | extracted | +2.6 | -3.5 | +5.4 |
+| centre after trim, 1 kHz (%) | trim | -10 to 10 | extracted | +2.0 | -4.1 | +5.5 |
+| centre after trim, 2 kHz (%) | trim | -10 to 10 | extracted | -1.6 | -7.7 | +3.4 |
+| peak gain, 1 kHz band at +7 (dB) | band | 10 to 14 | extracted | 12.80 | 12.29 | 13.09 |
+| THD, 10 mV at the 1 kHz centre (dBc) | thd | at most -30 | extracted | -40.9 | -40.9 | -43.3 |
+| calibration done after EN (ms) | bank | at most 10 | extracted | 5.16 | 5.16 | 5.16 |
+| 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | extracted | 0.04 | 0.04 | 0.01 |
+| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | extracted | 12.65 | 12.13 | 13.28 |
+| analog supply current (uA) | bank | at most 30 | extracted | 21.3 |  |  |
+| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | extracted | +2.1 | -3.9 | +5.1 |
+| largest code step between logic and static trim | bank | at most 1 | extracted | 1 | 1 | 0 |
+| replica repeat at one code (uV) | trim | at most 400 | extracted | 7 | 19 | 31 |
+| phase margin, C4 stage, 2 kHz band (deg) | c4_loop | at least 55 | extracted | 72.1 | 73.8 | 70.4 |
+| phase margin, regulated cascode (deg) | rgc_loop | at least 55 | schematic | 88.3 | 88.6 | 87.9 |
+| phase margin, TIA (deg) | tia_loop | at least 55 | schematic | 70.5 | 76.9 | 62.5 |
+| phase margin, reference (deg) | ref_loop | at least 55 | schematic | 73.6 | 74.6 | 72.4 |
+| reference start-up (us) | startup | at most 200 | schematic | 20.1 | 21.4 | 20.0 |
+| smallest pfet tail VSD (V) | band | at least 0.15 | extracted | 0.67 | 0.38 | 1.01 |
+| input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | extracted | 149 |  |  |
+| centre drift 0 to 70 C (%), stretch | drift | at most 6 | extracted | 9.7 | 8.6 | 11.4 |
+| centre after trim, 250 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -1.7 to +7.4 (sigma 1.9) | | |
+| centre after trim, 500 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.7 to +6.2 (sigma 1.8) | | |
+| centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
+| centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.6) | | |
 
 The model, the cocotb bench of the logic and its OpenROAD flow are not built
 yet, so their rows have no figure.
 
-The plot below shows VOUT and CAL_DONE of the bank bench at tt in the same run
-(schematic). The band 0 output settles within a few milliseconds after its
-code is found, and the calibration ends 4.55 ms after EN.
+The plot below shows VOUT and CAL_DONE of the bank bench at tt (`make bank`
+on commit ba50aac, extracted band). The 250 Hz output settles within a few
+milliseconds after band 0's code is found, and the calibration ends 5.16 ms
+after EN.
 
 ![VOUT and CAL_DONE at tt](doc/img/bank_tt.png)
+
+### 1.2 Sweeps
+
+The sweeps below are too long for CI. Each is a make target on
+`sweeps/godet_sweeps.toml`, and "GODET sweeps" (doc/sweeps.rst) records its
+run, commit and tables. Every figure is from the bank with the extracted
+band.
+
+| target | what runs | result |
+|--------|-----------|--------|
+| `make mismatch` | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.0 to +12.5% (missed) |
+| `make recalibration` | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
+| `make overdrive` | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.24 and 1.00 ms against 1 ms (missed) |
+| `make vptat_sweep` | VPTAT in half-LSB steps across two LSB at ss_cold and ff_hot | code steps of one at most and error spans of 1.9 and 2.3% (met); the code fell by one in two bands as VPTAT rose (row missed) |
+| `make crossings` | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -13 to -22%) |
+
+### 1.3 Drawn band
+
+`signoff/godet_band.toml` signs off the drawn band alone. The table gives its
+figures from the same CI run.
+
+| check | limit | figure |
+|-------|-------|--------|
+| DRC errors | 0 | 0 |
+| LVS | match | match |
+| capacitance extraction | done | done (wiring 21.8 pF in all) |
+| trimmed centre, worst of the four band settings, 20 mismatch samples at tt (%) | -10 to 10 | -3.4 to +9.0 |
+| area (um2) | | 190,025 |
 
 ## 2. Ports
 
@@ -90,29 +127,69 @@ the EDA tools on PATH:
 
 ```
 make bank    # the whole bank at typical, calibrated by its logic; prints its figures and plots VOUT
-make test    # netlists and logic from source, pytest, signoff run, then the pending list
+make test    # netlists, logic and layout from source, pytest, signoff run, then the pending list
 ```
 
 `make bank` writes `doc/img/bank_tt.png` (VOUT and CAL_DONE). CI runs
-`.ci/run`, which installs the Python packages and calls `make test`.
+`.ci/run`, which installs the Python packages and calls `make test`. The
+sweeps of section 1.2 are `make mismatch`, `make recalibration`,
+`make overdrive`, `make vptat_sweep` and `make crossings`; each writes its
+log to `build/sweeps/`.
 
 ## 4. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It
-runs every bench of `signoff/godet.toml` at the corners of the specification
-and holds each figure to its limit. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which `make test` prints.
+The project needs `signoff`, the sign-off command installed on the machine.
+`make test` runs it on two configurations side by side.
+`signoff/godet.toml` runs every bench of the bank at the corners of the
+specification, with the drawn band taken from its extracted layout.
+`signoff/godet_band.toml` checks the drawn band alone: DRC, LVS, capacitance
+extraction and the trim of the extracted band. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+listed in `signoff/pending`, which `make test` prints.
 
-## 5. Layout of the repository
+## 5. Departures from the specification
+
+The specification biases a pfet_01v8 feedback pair to set each C4 stage's
+high-pass corner. Here the pair is used as a transconductor, not as two
+devices in series between the output and the floating node. The pair
+(W 16, L 1, bodies on their common source) compares VOUT with the floating
+node X, and an nfet mirror returns its output current into X, so the element
+acts as a conductance of kappa IT / 2 UT. Its tail IT is a fixed fraction of
+the DAC's feedback current, so the trim still moves both corners together.
+A single gate-driven feedback nfet gave -29.7 dBc of THD at ss_cold
+(schematic), and the pair gives -40.9 dBc at worst over the three corners
+(extracted band, design notes 1.14).
+
+The logic holds each band's replica in reset for two clock periods before
+each charge, where the plan has one, so the calibration takes 5.16 ms instead
+of 4.5 ms (design notes 1.16).
+
+## 6. Layout
+
+The drawn core is one band, `godet_band`: the C4 stage, the trim DAC, the
+replica and their capacitors. `layout/godet_band.tcl` draws it in Magic with
+the kit's device generators. The MIM units of C1, C2, CL and Crep form one
+common-centroid array with dummies at its edge, the DAC's tail, replica and
+feedback finger groups are interleaved on their bias line, and the C4 input
+pair and load are in common centroid inside guard rings. The cell measures
+190,025 um2 and passes DRC and LVS. Sign-off extracts its capacitance, and
+`layout/merge_fingers.tcl` merges each group's fingers back into one device
+for the benches. The reference, comparator, multipliers, cascode and TIA stay
+schematic.
+
+![godet_band layout](doc/img/godet_band_layout.png)
+
+## 7. Layout of the repository
 
 | folder | contents |
 |--------|----------|
 | xschem/ | leaf-cell schematics, the source of every leaf cell |
-| spice/ | the band (C4, trim DAC, replica) above the leaf cells |
+| spice/ | the band (C4, trim DAC, replica) above the leaf cells, and the analog top |
+| layout/ | Magic script of the drawn band, finger merging, extraction settings, layout picture |
 | rtl/ | calibration sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks of the benches; c4_ac.sp (one band's response at a fixed code) and cal_dev.sp (the logic's d_cosim link against the comparator and one replica) are development decks run by hand |
 | godet/ | trim search, bench drivers and measurement code |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review, design notes, bench run times |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| sweeps/ | configuration of the sweeps too long for CI |
+| doc/ | design review, design notes, sweep records, bench run times |
 | tests/ | pytest tests, planted faults, test cases |
