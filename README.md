@@ -81,13 +81,13 @@ The sweeps below are too long for CI. Each is a make target on
 run, commit and tables. Every figure is from the bank with the extracted
 band.
 
-| target | what runs | result |
-|--------|-----------|--------|
-| `make mismatch` | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.0 to +12.5% (missed) |
-| `make recalibration` | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
-| `make overdrive` | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.24 and 1.00 ms against 1 ms (missed) |
-| `make vptat_sweep` | VPTAT in half-LSB steps across two LSB at ss_cold and ff_hot | code steps of one at most and error spans of 1.9 and 2.3% (met); the code fell by one in two bands as VPTAT rose (row missed) |
-| `make crossings` | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -13 to -22%) |
+| target | commit | what runs | result |
+|--------|--------|-----------|--------|
+| `make mismatch` | 850f013 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.0 to +12.5% (missed) |
+| `make recalibration` | ba50aac | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
+| `make overdrive` | 3f22b97 | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.24 and 1.00 ms against 1 ms (missed) |
+| `make vptat_sweep` | ba50aac | VPTAT in half-LSB steps across two LSB at ss_cold and ff_hot | code steps of one at most and error spans of 1.9 and 2.3% (met); the code fell by one in two bands as VPTAT rose (row missed) |
+| `make crossings` | 3f22b97, dcfd981 (trim), e4cba0c (THD) | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -13 to -22%) |
 
 ### 1.3 Drawn band
 
@@ -98,7 +98,7 @@ figures from the same CI run.
 |-------|-------|--------|
 | DRC errors | 0 | 0 |
 | LVS | match | match |
-| capacitance extraction | done | done (wiring 21.8 pF in all) |
+| capacitance extraction | done | done (21.8 pF of wiring capacitance in all) |
 | trimmed centre, worst of the four band settings, 20 mismatch samples at tt (%) | -10 to 10 | -3.4 to +9.0 |
 | area (um2) | | 190,025 |
 
