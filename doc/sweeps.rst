@@ -348,9 +348,9 @@ the second run reach 475 uV at ss_cold (six of 20 above the 400 uV of the
 project row trim_repeat) and 386 uV at ff_hot. Sign-off judges that row at
 the nominal corners only, so the sample figures are listed in
 ``signoff/pending``. A scratch run of ss_cold sample 8 (475 uV) compared the
-two replica ramps. The repeat gained 107 uV before its charge began, then
-about 90 uV a period at first and still 30 uV a period at the end of the
-eight-period window. That is a current about 0.1% higher in the repeat than
+two replica ramps. They started within 10 uV of each other, and the repeat
+then gained 150 uV in the first period of its charge and still 30 uV a
+period at the end of the eight-period window. That is a current about 0.1% higher in the repeat than
 in the first trial, which the two periods of reset (design notes 1.16) do not
 remove, so the replica current drifts over the 3.5 ms of the search. The node
 that drifts was not found.
