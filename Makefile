@@ -84,9 +84,17 @@ bank: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if any of them failed
+# The configurations run side by side, so that the band's benches use the cores
+# that the long bank runs leave free. Each log is printed once every run has
+# ended, and the target fails if any of them failed.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
