@@ -15,8 +15,9 @@ e4cba0c, 8 cores). In that commit the two sign-off configurations ran side by
 side, so every bench of both shared the cores, and a time includes waits for
 a core. It is a benchmark and gates nothing. The whole run, netlisting,
 layout, extraction and pytest included, took 46.8 minutes against the aim of
-30 minutes. A CI run of commit 926e402, the same design with the configurations one
-after the other, took 55.0 minutes, so the Makefile runs them side by side.
+30 minutes. A CI run of commit 926e402, the same design with the
+configurations one after the other, took 55.0 minutes, so the Makefile runs
+them side by side.
 
 .. list-table::
    :header-rows: 1
