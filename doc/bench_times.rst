@@ -17,7 +17,8 @@ a core. It is a benchmark and gates nothing. The whole run, netlisting,
 layout, extraction and pytest included, took 46.8 minutes against the aim of
 30 minutes. A CI run of commit 926e402, the same design with the
 configurations one after the other, took 55.0 minutes, so the Makefile runs
-them side by side.
+them side by side. The next run side by side (commit 94ab9d6) took about 53
+minutes, so the gain is within the spread between runs.
 
 .. list-table::
    :header-rows: 1
