@@ -426,8 +426,8 @@ which the specification does not ask for.
 With 20 mismatch samples at each extreme corner (make target mismatch, GODET
 sweeps, section 4) the trimmed centres spread from -10.56% (2 kHz band,
 ss_cold) to +6.93% (500 Hz band, ff_hot), with a sigma of 1.2 to 1.8%. The
-two extremes sat 3.6% apart from zero, so three ss_cold samples missed 10%
-while ff_hot kept 3% of room. The sink MSK is now 3% wider than one IFB diode
+midpoint of the two extremes sat 1.8% below zero, so three ss_cold samples
+missed 10% while ff_hot kept 3% of room. The sink MSK is now 3% wider than one IFB diode
 (W 2.06 against 2), which raises IT/IFB by 3% and every trimmed centre by
 1.5%. A trim at ss_cold without mismatch moved from -3.0, -5.0, -5.6 and
 -9.1% to -1.5, -3.5, -4.1 and -7.7% (scratch run, extracted band). The
