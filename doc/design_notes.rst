@@ -356,6 +356,19 @@ schematic draws them, and sign-off simulates that netlist (it passes the
 match against the schematic and keeps all of Magic's capacitance). The trim
 takes about 3.5 minutes a corner. Every simulation also runs at gmin 1e-15.
 
+4.6 Comparator enable in the trim bench
+---------------------------------------
+The trim bench read the replica with the comparator disabled, while the logic
+enables it for the whole search (3.4). Enabled, the comparator's input pair
+carries its tail, its source and well follow the replica, and part of its gate
+capacitance no longer loads the replica, which then charges higher: with band
+0 at code 20 and the other bands at 16, 1.68 mV more at the strobe at ss_cold
+(0.46% of VPTAT) and 3.53 mV more at ff_hot (0.77%), in scratch runs of the
+trim bench's deck at fixed codes (extracted band). The bench therefore trimmed
+about half a code higher than the bank's own search would. The trim bench, and
+every bench that trims through it, now enables the comparator from the
+operating point to the end of the search, as the logic does.
+
 5. Rows still missed
 ====================
 
@@ -434,6 +447,54 @@ missed 10% while ff_hot kept 3% of room. The sink MSK is now 3% wider than one I
 second mismatch run put the worst band means at -6.83% and +6.85%, but one
 ff_hot sample still landed at +11.47%, since the centred spread leaves about
 2 sigma on each side.
+
+5.5 Causes left in the spread, and the next attempt
+---------------------------------------------------
+Scratch runs after the three attempts of 5.3 and the centring of 5.4 split
+what is left; nothing below is built. The proxy of 5.3 was run for each band
+at its own input current and window, at code 20 (schematic, nominal
+passives). Across the four bands Itail/IBAND, IT/IBAND and the replica's
+charge all rise by about 13% (the DAC diode against its units, 1.7), so that
+part cancels. What remains is kappa (gm UT / ID at the operating point), the
+same in both pfet pairs because they run at one current density: 0.774 in
+band 0 and 0.747 in band 3 at tt, 0.766 to 0.727 at ss and 0 C, and 0.780 to
+0.763 at ff and 70 C. The proxy puts band 3 4.2% below band 0 at tt, 5.8% at
+ss_cold and 4.5% at ff_hot. The pairs carry 0.7 to 5 nA a side in W 320,
+L 1, deep in weak inversion, so the fall is the kit's model of pfet_01v8 at
+this length and not moderate inversion: one device at the same current
+densities gives -3.2% at tt, -4.6% at ss and 0 C and -2.0% at ff and 70 C, and
+the fall grows with L (-2.4% at L 0.5, -5.5% at L 2, -8.0% at L 4).
+
+pfet_01v8_hvt at L 0.5, with fingers of W 8 or more, has kappa 0.689, 0.686
+and 0.683 at ss and 0 C, tt, and ff and 70 C, and it falls by only 1.1%, 0.8%
+and 0.55% over the same eightfold current. With both pairs of that kind
+(input pair W 640, L 0.5 in 32 fingers, the same gate area as now; feedback
+pair W 16, L 0.5), the proxy's twelve band and corner values span 3.6%,
+against 12.2% for the present pairs. The lower kappa takes about 13% off f0
+per unit of current, which a replica about 16% larger would restore, and the
+input pair's source sits 22 mV higher at ss_cold in band 3, which the DAC
+cascode can spare (1.15). It would also undo the C4 stage's share of the
+drift split in 5.2, which now partly cancels the DAC's. The change departs
+from the specification's pfet_01v8 pairs and is left for review, after the
+rest of the specification is built.
+
+For the random part, the kit's mismatch was left on one device group at a
+time, the others using a copy of the kit's model with its mismatch term at
+zero (12 samples, band 2 proxy at tt, schematic). The sigma of 1.28% with
+every group on splits into the sink MSK 0.90%, the tail mirror MPD/MPT with
+its cascodes 0.67%, the nfet mirror MD/MO 0.52%, the mirror load 0.39%, the
+DAC 0.23% and the IFB diodes 0.15%; both pairs and the replica give under
+0.03% each. MSK is one small device (W 2.06, L 16) against eighteen IFB
+diodes, so four times its area at the same ratio would need four times the
+diodes and their capacitance on IFB, which already settles slowly (6.1).
+
+The one miss of the second mismatch run (ff_hot sample 17, 250 Hz band,
++11.47%) is the band's own mismatch and not a wrong decision of the search:
+the sample's deck, run in batch at the first trial code with the trial's
+timing, gives the same replica margin as the search (-21.36 mV), and the
+search's margins at codes 18 and 19 (-1.56 and +8.22 mV) bracket VPTAT.
+Scratch decks need the sign-off settings (ngbehavior=hsa): without them the
+extracted band's replica charged 12 mV higher in that sample.
 
 6. Bank waveform
 ================

@@ -145,6 +145,19 @@ def test_controls_reset_then_charge_each_slot():
     assert np.interp(slots[17][2] - 1e-6, select[0::2], select[1::2]) == pytest.approx(1.8)
 
 
+def test_comparator_enabled_for_the_whole_search_only():
+    slots = trim.schedule()
+    sources = trim.control_sources(slots, 1.8)
+    values = [float(v) for v in sources["cmp_en"][4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    # on from the operating point, through every charge window, off at the end
+    assert levels[0] == pytest.approx(1.8)
+    for _, start, strobe in slots:
+        assert np.interp(start, times, levels) == pytest.approx(1.8)
+        assert np.interp(strobe - 1e-6, times, levels) == pytest.approx(1.8)
+    assert np.interp(slots[-1][2] + 1e-6, times, levels) == 0
+
+
 def test_search_trims_every_band_with_alter_and_resume():
     session = FakeSession(0.4 / 19.5)
     bank = trim.Bank(session, 1.8)
