@@ -365,9 +365,14 @@ capacitance no longer loads the replica, which then charges higher: with band
 0 at code 20 and the other bands at 16, 1.68 mV more at the strobe at ss_cold
 (0.46% of VPTAT) and 3.53 mV more at ff_hot (0.77%), in scratch runs of the
 trim bench's deck at fixed codes (extracted band). The bench therefore trimmed
-about half a code higher than the bank's own search would. The trim bench, and
-every bench that trims through it, now enables the comparator from the
-operating point to the end of the search, as the logic does.
+up to a third of a code higher than the bank's own search would. The trim
+bench, and every bench that trims through it, now enables the comparator from
+the operating point to the end of the search, as the logic does. The repeat of
+band 0's first trial at the end of the search rose with it, from 19 to 220 uV
+at ss_cold, 7 to 52 uV at tt and 31 to 39 uV at ff_hot (the project row
+trim_repeat allows 400 uV), so the enabled comparator carries some memory of
+the earlier trials into the replica; the mismatch samples reach 1061 uV (GODET
+sweeps, section 4).
 
 5. Rows still missed
 ====================

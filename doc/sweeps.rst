@@ -12,7 +12,10 @@ benches and their rows to the sign-off configuration. Every figure comes from
 the bank with the drawn band extracted (fingers merged, section 4.5 of the
 design notes) and every other block from its schematic. Each section names
 the commit that it ran on. A row of the sweeps that is missed is listed in
-``signoff/pending``.
+``signoff/pending``. Runs before commit 5a65fd6 read the replica with the
+comparator disabled; from that commit on, the trim bench enables it for the
+whole search as the logic does (design notes 4.6). Only the third mismatch
+run (section 4) was made after that change.
 
 1. Range crossings
 ==================
@@ -251,15 +254,19 @@ threshold alone would need VPTAT on two pins and is not built.
 ==================================
 
 ``make mismatch`` runs the trim bench with 20 fixed-seed mismatch samples at
-ss_cold and at ff_hot. It ran twice. The first run (commit ba50aac) found
-every band low at ss_cold and high at ff_hot, with the worst band means at
--8.36% (2 kHz band, ss_cold) and +4.80% (500 Hz band, ff_hot). Four band
-results in three ss_cold samples missed 10% (-10.3 to -10.6%) and ff_hot held
-every sample (worst +6.93%). The feedback pair's sink was then widened by 3%
-to centre the two extremes (design notes 5.4). The table gives the second
-run (commit 850f013), with the trimmed centre error of each band over the 20
-samples of each corner. Changing the netlist changed the mismatch draws, so
-the samples of the two runs are not the same parts.
+ss_cold and at ff_hot. It ran three times. The first run (commit ba50aac)
+found every band low at ss_cold and high at ff_hot, with the worst band means
+at -8.36% (2 kHz band, ss_cold) and +4.80% (500 Hz band, ff_hot); four band
+results in three ss_cold samples missed 10% (-10.3 to -10.6%). The feedback
+pair's sink was then widened by 3% to centre the two extremes (design notes
+5.4), and the second run (commit 850f013) put the worst band means at -6.83%
+and +6.85%, with one miss of 160: the 250 Hz band of ff_hot sample 17 at
++11.47%. Both runs read the replica with the comparator disabled. The third
+run (commit 5a65fd6) enables it, as the logic does (design notes 4.6), which
+raises the replica's charge by 0.5 to 0.8% and lowers the trimmed centres by
+up to one code. The table gives the third run, with the trimmed centre error
+of each band over the 20 samples of each corner. The second and third runs
+have the same netlist and seeds, so their samples are the same parts.
 
 .. list-table::
    :header-rows: 1
@@ -273,87 +280,86 @@ the samples of the two runs are not the same parts.
      - Mean + 3 sigma (%)
      - Samples outside 10%
    * - ss_cold 250 Hz
-     - -2.40
-     - 2.08
+     - -2.69
+     - 2.13
      - -8.47
-     - -8.64
-     - +3.84
+     - -9.07
+     - +3.69
      - none
    * - ss_cold 500 Hz
-     - -3.43
-     - 1.71
-     - -6.29
-     - -8.55
-     - +1.69
+     - -3.91
+     - 1.79
+     - -6.85
+     - -9.29
+     - +1.46
      - none
    * - ss_cold 1 kHz
-     - -4.77
-     - 1.27
-     - -6.75
-     - -8.57
-     - -0.96
+     - -5.15
+     - 1.17
+     - -7.08
+     - -8.66
+     - -1.65
      - none
    * - ss_cold 2 kHz
-     - -6.83
-     - 1.40
-     - -9.56
-     - -11.01
-     - -2.64
-     - none
+     - -7.42
+     - 1.70
+     - -10.15
+     - -12.52
+     - -2.32
+     - sample 5
    * - ff_hot 250 Hz
-     - +6.85
-     - 1.87
-     - +11.47
-     - +1.25
-     - +12.46
-     - sample 17
+     - +5.78
+     - 2.13
+     - +9.15
+     - -0.60
+     - +12.16
+     - none
    * - ff_hot 500 Hz
-     - +6.41
-     - 1.80
-     - +9.90
-     - +1.01
-     - +11.80
+     - +5.63
+     - 1.67
+     - +9.23
+     - +0.63
+     - +10.64
      - none
    * - ff_hot 1 kHz
-     - +5.74
-     - 1.28
-     - +8.30
-     - +1.90
-     - +9.57
-     - none
-   * - ff_hot 2 kHz
-     - +4.61
-     - 1.45
-     - +7.77
-     - +0.25
+     - +5.06
+     - 1.30
+     - +7.79
+     - +1.16
      - +8.96
      - none
+   * - ff_hot 2 kHz
+     - +4.14
+     - 1.56
+     - +7.76
+     - -0.54
+     - +8.81
+     - none
 
-One band result of 160 misses: the 250 Hz band of ff_hot sample 17 lands at
-+11.47%. Its untrimmed centre was +6.7%, yet its replica asked for code 18,
-so the mismatch that moved it lies in the C4 stage and not in the replica
-path. The worst band means now sit at -6.83% and +6.85%, so the systematic
-spread is centred, but it takes 13.7% of the 20% window. What is left for
-mismatch is 3.2% on each side, which is 1.7 sigma of the 250 Hz band at
-ff_hot and 2.3 sigma of the 2 kHz band at ss_cold, and the 3-sigma spread
-reaches -11.0% at ss_cold and +12.5% at ff_hot. The systematic
-part comes from kappa (design notes 5.3): the corner term, and the 2 kHz band
-landing 2 to 4.5% below the 250 Hz band because kappa falls with current
-density, which the replica cannot see. The case is listed in
-``signoff/pending``.
+One band result of 160 misses: the 2 kHz band of ss_cold sample 5 lands at
+-10.15% (-9.56% was the worst of that band in the second run). Sample 17 of
+ff_hot, the miss of the second run, now trims one code lower, to +9.15%, since
+the comparator raises the replica by about 3.5 mV at ff_hot. The worst band
+means are -7.42% and +5.78%, so the spread is centred 0.8% low again, and the
+3-sigma spread reaches -12.5% at ss_cold and +12.2% at ff_hot. The systematic
+part is kappa of the two pfet pairs, which falls with current density (the 2
+kHz band trims 2 to 5% below the 250 Hz band) and moves with the corner
+(design notes 5.3 and 5.5); the random part is led by the feedback pair's sink
+and tail mirror (design notes 5.5). The case is listed in ``signoff/pending``.
 
-The same runs repeat band 0's first trial at the end of each search. The
-nominal runs give 19 uV at ss_cold and 31 uV at ff_hot, but the samples of
-the second run reach 475 uV at ss_cold (six of 20 above the 400 uV of the
-project row trim_repeat) and 386 uV at ff_hot. Sign-off judges that row at
-the nominal corners only, so the sample figures are listed in
-``signoff/pending``. A scratch run of ss_cold sample 8 (475 uV) compared the
-two replica ramps. They started within 10 uV of each other, and the repeat
-then gained 150 uV in the first period of its charge and still 30 uV a
-period at the end of the eight-period window. That is a current about 0.1% higher in the repeat than
-in the first trial, which the two periods of reset (design notes 1.16) do not
-remove, so the replica current drifts over the 3.5 ms of the search. The node
-that drifts was not found.
+The same runs repeat band 0's first trial at the end of each search. With
+the comparator enabled, the nominal runs give 220 uV at ss_cold and 39 uV at
+ff_hot (19 and 31 uV with it disabled), and the samples reach 502 uV at
+ss_cold (six of 20 above the 400 uV of the project row trim_repeat) and
+1061 uV at ff_hot (three of 20). Sign-off judges that row at the nominal
+corners only, so the sample figures are listed in ``signoff/pending``. In the
+second run a scratch run of ss_cold sample 8 (475 uV) compared the two
+replica ramps. They started within 10 uV of each other, and the repeat then
+gained 150 uV in the first period of its charge and still 30 uV a period at
+the end of the eight-period window, a current about 0.1% higher in the
+repeat than in the first trial, which the two periods of reset (design notes
+1.16) do not remove. The node that drifts was not found, and the enabled
+comparator adds to it.
 
 5. Recalibration
 ================

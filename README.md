@@ -83,7 +83,7 @@ band.
 
 | target | commit | what runs | result |
 |--------|--------|-----------|--------|
-| `make mismatch` | 850f013 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.0 to +12.5% (missed) |
+| `make mismatch` | 5a65fd6 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot, comparator enabled | ss_cold: one band result of 80 misses (-10.15%, 2 kHz band). ff_hot: every sample within 10% (worst +9.23%); 3-sigma spread -12.5 to +12.2% (missed); repeat of one code up to 1061 uV in the samples (listed) |
 | `make recalibration` | ba50aac | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
 | `make overdrive` | 3f22b97 | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.24 and 1.00 ms against 1 ms (missed) |
 | `make vptat_sweep` | ba50aac | VPTAT in half-LSB steps across two LSB at ss_cold and ff_hot | code steps of one at most and error spans of 1.9 and 2.3% (met); the code fell by one in two bands as VPTAT rose (row missed) |
