@@ -313,6 +313,23 @@ A stand-in DAC in the comparator's development deck had short switches that
 leaked at ff_hot, so every code gave the same current. The switches in the
 trim DAC are long (L 1), and the stand-in was lengthened to L 2.
 
+3.7 Comparator input wells
+--------------------------
+The input pair's wells sat on its common source. Enabled, that source and well
+follow the replica during its charge, so part of the pair's gate and well
+capacitance was bootstrapped: the replica charged 0.46% (ss_cold) to 0.77%
+(ff_hot) higher than with the comparator off (4.6), and the repeat of band 0's
+first trial code at the end of the search differed by 220 uV at ss_cold
+against 19 uV with the comparator off, and by up to 1061 uV under mismatch, so
+the well also carried charge from the earlier trials. With the wells on VDDA,
+a trim at ss_cold with the comparator enabled gives the same codes and centres
+as with it off (codes 21, 19, 18 and 16; -1.49, -3.47, -4.14 and -7.69%) and a
+repeat of 50 uV (scratch run of the trim bench, extracted band). The body
+effect takes 34 mV of the tail's headroom at ss_cold with the replica 86 mV
+above VPTAT (0.14 V left across the tail against 0.17 V, scratch operating
+point with a 0.25 uA bias), and a clocked deck still resolves 0.5 mV either
+way at ss_cold and ff_hot.
+
 4. Benches
 ==========
 
@@ -360,19 +377,20 @@ takes about 3.5 minutes a corner. Every simulation also runs at gmin 1e-15.
 ---------------------------------------
 The trim bench read the replica with the comparator disabled, while the logic
 enables it for the whole search (3.4). Enabled, the comparator's input pair
-carries its tail, its source and well follow the replica, and part of its gate
-capacitance no longer loads the replica, which then charges higher: with band
-0 at code 20 and the other bands at 16, 1.68 mV more at the strobe at ss_cold
-(0.46% of VPTAT) and 3.53 mV more at ff_hot (0.77%), in scratch runs of the
-trim bench's deck at fixed codes (extracted band). The bench therefore trimmed
-up to a third of a code higher than the bank's own search would. The trim
-bench, and every bench that trims through it, now enables the comparator from
-the operating point to the end of the search, as the logic does. The repeat of
-band 0's first trial at the end of the search rose with it, from 19 to 220 uV
-at ss_cold, 7 to 52 uV at tt and 31 to 39 uV at ff_hot (the project row
-trim_repeat allows 400 uV), so the enabled comparator carries some memory of
-the earlier trials into the replica; the mismatch samples reach 1061 uV (GODET
-sweeps, section 4).
+carried its tail, its source and well followed the replica, and part of its
+gate capacitance no longer loaded the replica, which then charged higher: with
+band 0 at code 20 and the other bands at 16, 1.68 mV more at the strobe at
+ss_cold (0.46% of VPTAT) and 3.53 mV more at ff_hot (0.77%), in scratch runs
+of the trim bench's deck at fixed codes (extracted band). The bench therefore
+trimmed up to a third of a code higher than the bank's own search would. The
+trim bench, and every bench that trims through it, now enables the comparator
+from the operating point to the end of the search, as the logic does. The
+repeat of band 0's first trial at the end of the search rose with it, from 19
+to 220 uV at ss_cold, 7 to 52 uV at tt and 31 to 39 uV at ff_hot (the project
+row trim_repeat allows 400 uV), so the enabled comparator carried some memory
+of the earlier trials into the replica; the mismatch samples reached 1061 uV
+(GODET sweeps, section 4). Both came from the comparator's input wells, which
+now sit on VDDA (3.7).
 
 5. Rows still missed
 ====================

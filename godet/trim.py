@@ -145,9 +145,9 @@ def control_sources(slots, vdd):
     charge.append((end, 0))
     for band in range(4):
         select[band].append((end, 0))
-    # The logic enables the comparator for the whole search. Its enabled
-    # input pair follows the replica and bootstraps part of its own gate
-    # capacitance, which raises the charge by 0.5 to 0.8% (design notes 4.6).
+    # The logic enables the comparator for the whole search, so the replica
+    # charges into the comparator's input as it does in the search
+    # (design notes 3.7 and 4.6).
     enable = [(0.0, 1), (end, 0)]
     sources = {"rep_rst": pwl(reset, vdd), "rep_chg": pwl(charge, vdd),
                "rep_half": pwl(charge, vdd), "cmp_en": pwl(enable, vdd)}

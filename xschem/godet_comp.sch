@@ -56,8 +56,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l18 lab=LATP}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l19 lab=INP}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l20 lab=TAIL}
-T {input pair W=8 L=2, offset 3 sigma under 4 mV, body on source for ss_cold headroom} 490 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l20 lab=VDDA}
+T {input pair W=8 L=2, offset 3 sigma under 4 mV, wells on VDDA so that the replica sees no bootstrapped well (design notes 3.7)} 490 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MINN W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l21 lab=TAIL}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l22 lab=LATN}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l23 lab=INN}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=TAIL}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l24 lab=VDDA}
 T {matched to MINP, separate instance} 890 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MLATP W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
