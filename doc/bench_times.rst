@@ -12,13 +12,16 @@ GODET bench times
 The table below gives the wall time of each bench at the tt corner, read from
 the run folders of one whole CI run (``.ci/run`` on a fresh clone of commit
 e4cba0c, 8 cores). In that commit the two sign-off configurations ran side by
-side, so every bench of both shared the cores, and a time includes waits for
-a core. It is a benchmark and gates nothing. The whole run, netlisting,
-layout, extraction and pytest included, took 46.8 minutes against the aim of
-30 minutes. A CI run of commit 926e402, the same design with the
-configurations one after the other, took 55.0 minutes, so the Makefile runs
-them side by side. The next run side by side (commit 94ab9d6) took about 53
-minutes, so the gain is within the spread between runs.
+side, so every bench of both shared the cores, and a time includes waits for a
+core. It is a benchmark and gates nothing. The whole run, netlisting, layout,
+extraction and pytest included, took 46.8 minutes against the aim of 30
+minutes. A CI run of commit 926e402, the same design with the configurations
+one after the other, took 55.0 minutes, so the Makefile runs them side by
+side. The next run side by side (commit 94ab9d6) took about 53 minutes, so the
+gain is within the spread between runs. A CI run of commit 253ba29 (comparator
+wells on VDDA, trim bench with the comparator enabled) took 42.6 minutes while
+a mismatch sweep ran beside it at the lowest priority; its bench times were
+not read.
 
 .. list-table::
    :header-rows: 1

@@ -14,8 +14,8 @@ design notes) and every other block from its schematic. Each section names
 the commit that it ran on. A row of the sweeps that is missed is listed in
 ``signoff/pending``. Runs before commit 5a65fd6 read the replica with the
 comparator disabled; from that commit on, the trim bench enables it for the
-whole search as the logic does (design notes 4.6). Only the third mismatch
-run (section 4) was made after that change.
+whole search as the logic does (design notes 4.6). Only the third and fourth
+mismatch runs (section 4) were made after that change.
 
 1. Range crossings
 ==================
@@ -254,7 +254,7 @@ threshold alone would need VPTAT on two pins and is not built.
 ==================================
 
 ``make mismatch`` runs the trim bench with 20 fixed-seed mismatch samples at
-ss_cold and at ff_hot. It ran three times. The first run (commit ba50aac)
+ss_cold and at ff_hot. It ran four times. The first run (commit ba50aac)
 found every band low at ss_cold and high at ff_hot, with the worst band means
 at -8.36% (2 kHz band, ss_cold) and +4.80% (500 Hz band, ff_hot); four band
 results in three ss_cold samples missed 10% (-10.3 to -10.6%). The feedback
@@ -346,6 +346,21 @@ part is kappa of the two pfet pairs, which falls with current density (the 2
 kHz band trims 2 to 5% below the 250 Hz band) and moves with the corner
 (design notes 5.3 and 5.5); the random part is led by the feedback pair's sink
 and tail mirror (design notes 5.5). The case is listed in ``signoff/pending``.
+
+A fourth run (commit 253ba29) followed the fix of design notes 3.7, which puts
+the comparator's input wells on VDDA so that the enabled comparator no longer
+raises the replica's charge. It ran at the lowest priority beside a CI run,
+and samples 1 to 8 of ss_cold did not finish within the bench's 30 minutes, so
+they have no figures; that corner is not measured in full and the run is to be
+repeated on idle cores. The 20 samples of ff_hot give the same figures as the
+second run: band means +6.75, +5.96, +5.40 and +4.37% (sigma 1.90, 1.85, 1.35
+and 1.50%), and one miss, the 250 Hz band of sample 17 at +11.47%. The 12
+ss_cold samples that finished (9 to 20) give band means -2.08, -3.72, -4.89
+and -7.02% (sigma 1.78, 1.69, 1.49 and 1.62%) and a worst of -9.56% (2 kHz
+band), all within 10%. The 3-sigma spread reaches -11.9% at ss_cold and +12.4%
+at ff_hot. The repeat of band 0's first code reaches 490 uV at ss_cold (4 of
+the 12 samples above 400 uV) and 468 uV at ff_hot (6 of 20), against 50 and 55
+uV in the nominal runs.
 
 The same runs repeat band 0's first trial at the end of each search. With
 the comparator enabled, the nominal runs give 220 uV at ss_cold and 39 uV at

@@ -30,11 +30,14 @@ whole number of clock periods and compares it with VPTAT.
 
 Each row below is a row of the specification or of the project, with its
 limit and the figures of one whole CI run (`.ci/run` on a fresh clone of
-commit e4cba0c, both configurations). The column "source" says where a figure
+commit 253ba29, both configurations). The column "source" says where a figure
 comes from. "Extracted" means the bank with the drawn band taken from its
 extracted layout (fingers merged) and every other block from its schematic.
 "Schematic" means a bench of schematic blocks alone. No figure comes from a
 model yet. `signoff/pending` lists every row that is not met or not built.
+The sign-off table of that run gives the four rows of the trimmed centre over
+the 20 mismatch samples at tt (last rows below); the figures at each corner
+without mismatch are the trim bench's own, from its log in the same run.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |-----|-------|-------|--------|----|---------|--------|
@@ -46,11 +49,11 @@ model yet. `signoff/pending` lists every row that is not met or not built.
 | THD, 10 mV at the 1 kHz centre (dBc) | thd | at most -30 | extracted | -40.9 | -40.9 | -43.3 |
 | calibration done after EN (ms) | bank | at most 10 | extracted | 5.16 | 5.16 | 5.16 |
 | 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | extracted | 0.04 | 0.04 | 0.01 |
-| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | extracted | 12.65 | 12.13 | 13.28 |
+| 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | extracted | 12.65 | 12.14 | 13.28 |
 | analog supply current (uA) | bank | at most 30 | extracted | 21.3 |  |  |
-| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | extracted | +2.1 | -3.9 | +5.1 |
-| largest code step between logic and static trim | bank | at most 1 | extracted | 1 | 1 | 0 |
-| replica repeat at one code (uV) | trim | at most 400 | extracted | 7 | 19 | 31 |
+| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | extracted | +2.1 | -2.0 | +5.1 |
+| largest code step between logic and static trim | bank | at most 1 | extracted | 1 | 0 | 1 |
+| replica repeat at one code (uV) | trim | at most 400 | extracted | 7 | 50 | 55 |
 | phase margin, C4 stage, 2 kHz band (deg) | c4_loop | at least 55 | extracted | 72.1 | 73.8 | 70.4 |
 | phase margin, regulated cascode (deg) | rgc_loop | at least 55 | schematic | 88.3 | 88.6 | 87.9 |
 | phase margin, TIA (deg) | tia_loop | at least 55 | schematic | 70.5 | 76.9 | 62.5 |
@@ -79,11 +82,12 @@ after EN.
 The sweeps below are too long for CI. Each is a make target on
 `sweeps/godet_sweeps.toml`, and "GODET sweeps" (doc/sweeps.rst) records its
 run, commit and tables. Every figure is from the bank with the extracted
-band.
+band. Runs before commit 5a65fd6 read the replica with the comparator
+disabled, while the logic enables it for the whole search (design notes 4.6).
 
 | target | commit | what runs | result |
 |--------|--------|-----------|--------|
-| `make mismatch` | 5a65fd6 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot, comparator enabled | ss_cold: one band result of 80 misses (-10.15%, 2 kHz band). ff_hot: every sample within 10% (worst +9.23%); 3-sigma spread -12.5 to +12.2% (missed); repeat of one code up to 1061 uV in the samples (listed) |
+| `make mismatch` | 5a65fd6, 253ba29 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot, comparator enabled | 253ba29: ff_hot one band result of 80 misses (+11.47%, 250 Hz band); ss_cold samples 1 to 8 timed out (not measured), the other 12 within 10% (worst -9.56%); 3-sigma spread -11.9 to +12.4% (missed); repeat of one code up to 490 uV in the samples (listed). 5a65fd6 (wells on the pair's source): one miss at ss_cold (-10.15%) |
 | `make recalibration` | ba50aac | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
 | `make overdrive` | 3f22b97 | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.24 and 1.00 ms against 1 ms (missed) |
 | `make vptat_sweep` | ba50aac | VPTAT in half-LSB steps across two LSB at ss_cold and ff_hot | code steps of one at most and error spans of 1.9 and 2.3% (met); the code fell by one in two bands as VPTAT rose (row missed) |
