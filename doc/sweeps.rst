@@ -352,29 +352,29 @@ the comparator's input wells on VDDA so that the enabled comparator no longer
 raises the replica's charge. It ran at the lowest priority beside a CI run,
 and samples 1 to 8 of ss_cold did not finish within the bench's 30 minutes, so
 they have no figures; that corner is not measured in full and the run is to be
-repeated on idle cores. The 20 samples of ff_hot give the same figures as the
-second run: band means +6.75, +5.96, +5.40 and +4.37% (sigma 1.90, 1.85, 1.35
-and 1.50%), and one miss, the 250 Hz band of sample 17 at +11.47%. The 12
-ss_cold samples that finished (9 to 20) give band means -2.08, -3.72, -4.89
-and -7.02% (sigma 1.78, 1.69, 1.49 and 1.62%) and a worst of -9.56% (2 kHz
-band), all within 10%. The 3-sigma spread reaches -11.9% at ss_cold and +12.4%
-at ff_hot. The repeat of band 0's first code reaches 490 uV at ss_cold (4 of
-the 12 samples above 400 uV) and 468 uV at ff_hot (6 of 20), against 50 and 55
-uV in the nominal runs.
+repeated on idle cores. The 20 samples of ff_hot come close to the second run:
+band means +6.75, +5.96, +5.40 and +4.37% (sigma 1.90, 1.85, 1.35 and 1.50%)
+against +6.85, +6.41, +5.74 and +4.61%, and the same one miss, the 250 Hz band
+of sample 17 at +11.47%. The 12 ss_cold samples that finished (9 to 20) give
+band means -2.08, -3.72, -4.89 and -7.02% (sigma 1.78, 1.69, 1.49 and 1.62%)
+and a worst of -9.56% (2 kHz band), all within 10%. The 3-sigma spread reaches
+-11.9% at ss_cold and +12.4% at ff_hot. The repeat of band 0's first code
+reaches 490 uV at ss_cold (4 of the 12 samples above 400 uV) and 468 uV at
+ff_hot (6 of 20), against 50 and 55 uV in the nominal runs.
 
-The same runs repeat band 0's first trial at the end of each search. With
-the comparator enabled, the nominal runs give 220 uV at ss_cold and 39 uV at
-ff_hot (19 and 31 uV with it disabled), and the samples reach 502 uV at
-ss_cold (six of 20 above the 400 uV of the project row trim_repeat) and
-1061 uV at ff_hot (three of 20). Sign-off judges that row at the nominal
-corners only, so the sample figures are listed in ``signoff/pending``. In the
-second run a scratch run of ss_cold sample 8 (475 uV) compared the two
-replica ramps. They started within 10 uV of each other, and the repeat then
-gained 150 uV in the first period of its charge and still 30 uV a period at
-the end of the eight-period window, a current about 0.1% higher in the
-repeat than in the first trial, which the two periods of reset (design notes
-1.16) do not remove. The node that drifts was not found, and the enabled
-comparator adds to it.
+Every run repeats band 0's first trial at the end of each search. In the third
+run, with the comparator's wells on its source, the nominal runs give 220 uV
+at ss_cold and 39 uV at ff_hot (19 and 31 uV with it disabled), and the
+samples reach 502 uV at ss_cold (six of 20 above the 400 uV of the project row
+trim_repeat) and 1061 uV at ff_hot (three of 20). Sign-off judges that row at
+the nominal corners only, so the sample figures are listed in
+``signoff/pending``. In the second run a scratch run of ss_cold sample 8 (475
+uV) compared the two replica ramps. They started within 10 uV of each other,
+and the repeat then gained 150 uV in the first period of its charge and still
+30 uV a period at the end of the eight-period window, a current about 0.1%
+higher in the repeat than in the first trial, which the two periods of reset
+(design notes 1.16) do not remove. The node that drifts was not found; the
+comparator's wells added to it in the third run (design notes 3.7).
 
 5. Recalibration
 ================
