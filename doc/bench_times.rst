@@ -21,7 +21,8 @@ side. The next run side by side (commit 94ab9d6) took about 53 minutes, so the
 gain is within the spread between runs. A CI run of commit 253ba29 (comparator
 wells on VDDA, trim bench with the comparator enabled) took 42.6 minutes while
 a mismatch sweep ran beside it at the lowest priority; its bench times were
-not read.
+not read. The next CI run, of commit d5d1d2d (documents only since 253ba29),
+took 44.9 minutes with nothing beside it.
 
 .. list-table::
    :header-rows: 1
