@@ -349,18 +349,18 @@ and tail mirror (design notes 5.5). The case is listed in ``signoff/pending``.
 
 A fourth run (commit 253ba29) followed the fix of design notes 3.7, which puts
 the comparator's input wells on VDDA so that the enabled comparator no longer
-raises the replica's charge. It ran at the lowest priority beside a CI run,
-and samples 1 to 8 of ss_cold did not finish within the bench's 30 minutes, so
-they have no figures; that corner is not measured in full and the run is to be
-repeated on idle cores. The 20 samples of ff_hot come close to the second run:
-band means +6.75, +5.96, +5.40 and +4.37% (sigma 1.90, 1.85, 1.35 and 1.50%)
-against +6.85, +6.41, +5.74 and +4.61%, and the same one miss, the 250 Hz band
-of sample 17 at +11.47%. The 12 ss_cold samples that finished (9 to 20) give
-band means -2.08, -3.72, -4.89 and -7.02% (sigma 1.78, 1.69, 1.49 and 1.62%)
-and a worst of -9.56% (2 kHz band), all within 10%. The 3-sigma spread reaches
--11.9% at ss_cold and +12.4% at ff_hot. The repeat of band 0's first code
-reaches 490 uV at ss_cold (4 of the 12 samples above 400 uV) and 468 uV at
-ff_hot (6 of 20), against 50 and 55 uV in the nominal runs.
+raises the replica's charge. It first ran at the lowest priority beside a CI
+run, and samples 1 to 8 of ss_cold did not finish within the bench's 30
+minutes; the ss_cold corner was then run again alone on the same commit, and
+all 20 samples finished. The 20 samples of ff_hot come close to the second
+run: band means +6.75, +5.96, +5.40 and +4.37% (sigma 1.90, 1.85, 1.35 and
+1.50%) against +6.85, +6.41, +5.74 and +4.61%, and the same one miss, the 250
+Hz band of sample 17 at +11.47%. The 20 samples of ss_cold give band means
+-2.40, -3.33, -4.77 and -6.73% (sigma 2.08, 1.66, 1.27 and 1.49%) and a worst
+of -9.56% (2 kHz band), all within 10%. One band result of 160 misses, and the
+3-sigma spread reaches -11.2% at ss_cold and +12.4% at ff_hot. The repeat of
+band 0's first code reaches 501 uV at ss_cold (6 of 20 samples above 400 uV)
+and 468 uV at ff_hot (6 of 20), against 50 and 55 uV in the nominal runs.
 
 Every run repeats band 0's first trial at the end of each search. In the third
 run, with the comparator's wells on its source, the nominal runs give 220 uV
