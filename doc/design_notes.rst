@@ -482,7 +482,7 @@ part cancels. What remains is kappa (gm UT / ID at the operating point), the
 same in both pfet pairs because they run at one current density: 0.774 in
 band 0 and 0.747 in band 3 at tt, 0.766 to 0.727 at ss and 0 C, and 0.780 to
 0.763 at ff and 70 C. The proxy puts band 3 4.2% below band 0 at tt, 5.8% at
-ss_cold and 4.5% at ff_hot. The pairs carry 0.7 to 5 nA a side in W 320,
+ss_cold and 4.5% at ff_hot. The pairs carry 0.7 to 6 nA a side in W 320,
 L 1, deep in weak inversion, so the fall is the kit's model of pfet_01v8 at
 this length and not moderate inversion: one device at the same current
 densities gives -3.2% at tt, -4.6% at ss and 0 C and -2.0% at ff and 70 C, and
