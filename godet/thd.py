@@ -59,9 +59,10 @@ def figures(time, vout, vin, freq, t0, t1):
 # ------------------------------------------------------------------------------
 
 def hold_controls(session, vdd):
-    """Park the replica in reset with every band deselected. The search's
-    PWL controls would replay from t = 0 in a new transient."""
-    levels = {"rep_rst": vdd, "rep_chg": 0.0, "rep_half": 0.0}
+    """Park the replica in reset with every band deselected and the
+    comparator disabled, as the logic leaves them after CAL_DONE. The
+    search's PWL controls would replay from t = 0 in a new transient."""
+    levels = {"rep_rst": vdd, "rep_chg": 0.0, "rep_half": 0.0, "cmp_en": 0.0}
     levels.update({f"sel{band}": 0.0 for band in range(4)})
     for name, level in levels.items():
         session.command(f"alter @v{name}[pwl] = [ 0 {level:g} 1 {level:g} ]")

@@ -83,6 +83,31 @@ def test_weight_levels_reject_out_of_range(weight):
         thd.weight_levels(weight, VDD)
 
 
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_hold_controls_parks_every_search_control():
+    session = Recorder()
+    thd.hold_controls(session, VDD)
+    held = {}
+    for text in session.commands:
+        name, values = text.split("[pwl] = [")
+        levels = [float(v) for v in values.strip(" ]").split()][1::2]
+        assert len(set(levels)) == 1
+        held[name.replace("alter @v", "").strip()] = levels[0]
+
+    # every PWL control of the search is held, the comparator disabled
+    assert set(held) == set(trim.control_sources(trim.schedule(), VDD))
+    assert held["cmp_en"] == 0.0
+    assert held["rep_rst"] == VDD
+    assert all(held[f"sel{band}"] == 0.0 for band in range(4))
+
+
 def test_thd_rejects_garbled_records():
     freq = 1000.0
     t0, t1 = thd.window(freq)
@@ -254,7 +279,7 @@ def test_thd_flow_sets_band_two_at_plus_seven(monkeypatch):
     assert session.sine[1] == pytest.approx(0.010)
     assert session.sine[2] == pytest.approx(result["centre_hz"], rel=1e-6)
     held = [text for text in session.commands if "[pwl]" in text]
-    assert len(held) == 7
+    assert len(held) == len(trim.control_sources(trim.schedule(), VDD))
     tone_run = max(i for i, text in enumerate(session.commands) if text.startswith("tran"))
     assert all(session.commands.index(text) < tone_run for text in held)
 
