@@ -15,10 +15,11 @@ def vptat(temp_c):
     return 0.400 * (temp_c + 273.15) / 300.15
 
 
-def cell_includes(root, netlist):
+def cell_includes(root, netlist, analog=None):
     """The sign-off netlist holds the bench's own cell; the other leaves come
     from the same schematic netlists that sign-off reads. Where the netlist
-    holds the drawn band, its leaves and the band's SPICE are left out."""
+    holds the drawn band, its leaves and the band's SPICE are left out. A bench
+    can pass its own copy of the analog top."""
     text = open(netlist).read().lower()
     drawn = ".subckt godet_band " in text
     lines = [f".include {netlist}"]
@@ -31,8 +32,12 @@ def cell_includes(root, netlist):
         lines.append(f".include {path}")
     if not drawn:
         lines.append(f".include {os.path.join(root, 'spice', 'godet_band.spice')}")
-    lines.append(f".include {os.path.join(root, 'spice', 'godet_analog.spice')}")
+    lines.append(f".include {analog or analog_top(root)}")
     return lines
+
+
+def analog_top(root):
+    return os.path.join(root, "spice", "godet_analog.spice")
 
 
 def dut(trim, select):
@@ -68,9 +73,9 @@ def analog_bank(vdd, temp_c, sources=None):
     return lines
 
 
-def write(path, root, header, netlist, vdd, temp_c, sources=None):
+def write(path, root, header, netlist, vdd, temp_c, sources=None, analog=None):
     lines = ["* godet analog bank, bench-driven controls", f".include {header}"]
-    lines += cell_includes(root, netlist)
+    lines += cell_includes(root, netlist, analog)
     lines += analog_bank(vdd, temp_c, sources)
     lines += [".options reltol=1e-4 klu", ".end"]
     with open(path, "w") as handle:

@@ -157,15 +157,17 @@ def control_sources(slots, vdd):
 
 
 class Search:
-    def __init__(self, bank, slots):
+    def __init__(self, bank, slots, threshold="vptat"):
         self.bank = bank
+        self.threshold = threshold
         self.slots = list(slots)
         self.index = 0
         self.running = False
         self.stop = slots[-1][2] + PERIOD / 4
 
     def trial(self, band, code):
-        """Replica minus VPTAT at the strobe of the next slot, in volts."""
+        """Replica minus the comparator's threshold at the strobe of the next
+        slot, in volts."""
         slot_band, _, strobe = self.slots[self.index]
         if slot_band != band:
             raise RuntimeError(f"slot {self.index} belongs to band {slot_band}, not {band}")
@@ -193,7 +195,8 @@ class Search:
                 tail = " | ".join(line.strip() for line in session.log[-8:])
                 raise RuntimeError(f"transient stopped at {time[-1]:.4e} s before the"
                                    f" strobe at {strobe:.4e} s: {tail}")
-        margin = np.real(session.vector("v(xdut.vrep)")) - np.real(session.vector("v(vptat)"))
+        margin = (np.real(session.vector("v(xdut.vrep)"))
+                  - np.real(session.vector(f"v({self.threshold})")))
         return float(np.interp(strobe, time, margin))
 
     def finish(self):
@@ -220,11 +223,11 @@ def trim_all(search):
     return codes, margins
 
 
-def open_bank(name, sources, session_factory=None):
+def open_bank(name, sources, session_factory=None, analog=None):
     env = deck.environment()
     path = os.path.join(env["work"], f"{name}.sp")
     deck.write(path, env["root"], env["header"], env["netlist"], env["vdd"], env["temp"],
-               sources(env["vdd"]))
+               sources(env["vdd"]), analog)
     if session_factory is None:
         from godet.ngspice import Session as session_factory
     session = session_factory()

@@ -2,13 +2,16 @@
 # test_sweeps.py -- figures of the recalibration, overdrive and VPTAT sweeps
 # ==============================================================================
 
+import os
+
 import numpy as np
 import pytest
 
-from godet import overdrive, recal, vptat_sweep
+from godet import deck, overdrive, recal, vptat_sweep
 from godet.bank import ENABLE, TONE_HZ
 
-VDD = 1.8
+VDD  = 1.8
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 # ------------------------------------------------------------------------------
@@ -187,3 +190,50 @@ def test_sweep_figures_reject_falling_scales_and_short_input():
         vptat_sweep.sweep_figures([1.0, 0.99], [[16] * 4] * 2, [[0.0] * 4] * 2)
     with pytest.raises(ValueError):
         vptat_sweep.sweep_figures([1.0], [[16] * 4], [[0.0] * 4])
+
+
+# ------------------------------------------------------------------------------
+# Threshold step in the analog top
+# ------------------------------------------------------------------------------
+
+def analog_lines():
+    with open(deck.analog_top(ROOT)) as handle:
+        return handle.read().split("\n")
+
+
+def test_threshold_step_puts_one_source_on_the_comparator():
+    before = analog_lines()
+    after = vptat_sweep.threshold_step_top("\n".join(before)).split("\n")
+    assert len(after) == len(before) + 1
+
+    sources = [line for line in after if line.split()[:1] == ["vthstep"]]
+    assert sources == ["vthstep vth VPTAT dc 0"]
+    assert sum("vth" in line.lower().split() for line in after) == 2
+
+    index = after.index(sources[0])
+    old = next(line for line in before if line.startswith("xcmp"))
+    new = after[index + 1]
+    assert new.split() == [("vth" if word == "VPTAT" else word) for word in old.split()]
+    assert after[:index] + after[index + 2:] == [line for line in before if line != old]
+
+
+def test_threshold_step_needs_the_comparator_line():
+    lines = analog_lines()
+    without = [line for line in lines if not line.startswith("xcmp")]
+    assert len(without) == len(lines) - 1
+    with pytest.raises(ValueError, match="0 xcmp"):
+        vptat_sweep.threshold_step_top("\n".join(without))
+
+
+def test_threshold_step_refuses_two_comparator_lines():
+    lines = analog_lines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("xcmp"))
+    twice = lines[:index + 1] + [lines[index]] + lines[index + 1:]
+    with pytest.raises(ValueError, match="2 xcmp"):
+        vptat_sweep.threshold_step_top("\n".join(twice))
+
+
+def test_threshold_step_refuses_another_threshold_pin():
+    text = "\n".join(analog_lines()).replace("xcmp  vrep VPTAT", "xcmp  VPTAT vrep")
+    with pytest.raises(ValueError, match="unexpected comparator line"):
+        vptat_sweep.threshold_step_top(text)
