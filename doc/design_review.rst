@@ -47,9 +47,9 @@ a make target is named.
      - serious
      - Fixed terms add linearly and random terms in root sum square; rounding;
        offset K about 30 keeps the LSB under 3%.
-     - Bench trim with 20 mismatch samples at tt and the corner rows. The
-       half-LSB VPTAT sweep at ff_hot and ss_cold is not built yet and is
-       listed in signoff/pending.
+     - Bench trim with 20 mismatch samples at tt and the corner rows;
+       ``make vptat_sweep`` steps the comparator threshold in half-LSB steps
+       at ff_hot and ss_cold (GODET sweeps, section 3).
    * - R4
      - A feedback ratio of 1/70 puts band 0's high-pass corner 21 to 45% low,
        which the replica does not see.
@@ -80,7 +80,8 @@ a make target is named.
        2 uA cascode bias and the output clips.
      - moderate
      - IB = 5 uA in the regulated cascode.
-     - The 100 mV make target at ss_cold and ff_hot is not built yet and is
+     - ``make overdrive`` at ss_cold and ff_hot (GODET sweeps, section 2);
+       the cascode keeps its current, the output's recovery is missed and
        listed in signoff/pending.
    * - R8
      - At VCM = 0.75 V and 1.62 V the pfet tails have 0 to 0.05 V and enter

@@ -14,8 +14,9 @@ design notes) and every other block from its schematic. Each section names
 the commit that it ran on. A row of the sweeps that is missed is listed in
 ``signoff/pending``. Runs before commit 5a65fd6 read the replica with the
 comparator disabled; from that commit on, the trim bench enables it for the
-whole search as the logic does (design notes 4.6). Only the third and fourth
-mismatch runs (section 4) were made after that change.
+whole search as the logic does (design notes 4.6). Only the threshold sweep
+of section 3 and the third and fourth mismatch runs of section 4 were made
+after that change.
 
 1. Range crossings
 ==================
@@ -183,35 +184,45 @@ linear response by more than 5% of its peak for 1.24 ms at ss_cold and
 3. VPTAT sweep
 ==============
 
-``make vptat_sweep`` ran on commit ba50aac at ss_cold and ff_hot. It trims
-the bank at five levels of VPTAT, from one LSB below nominal to one LSB above
-in half-LSB steps (one LSB is 1/46 of VPTAT at code 16), with every search
-starting from the reset code. The error of each centre is taken against its
-target scaled with VPTAT, since the centre follows VPTAT. The table gives the
-codes of the four bands (250 Hz to 2 kHz) at each step.
+The trim compares the replica with VPTAT, and VPTAT also sets the reference
+current (IREF = VPTAT/RREF), so a step of the shared VPTAT moves the band
+current and the threshold together and ideally leaves every code in place.
+The rounding of design review R3 is therefore tested with the comparator's
+threshold stepped alone. ``make vptat_sweep`` writes its own copy of the
+analog top with a DC source in series with the comparator's VPTAT input,
+keeps the reference at nominal VPTAT, and trims the bank at five threshold
+levels, from one LSB below nominal to one LSB above in half-LSB steps (one LSB
+is 1/46 of VPTAT at code 16). Every search starts from the reset code, and
+the search decides on the replica against the stepped threshold. The error
+of each centre is taken against its target scaled with the threshold, since
+the trimmed centre follows the threshold over the reference.
+
+The sweep ran on commit 138ad79 (the bench of commit 6c8ac53 on main) at
+ss_cold and ff_hot. The table gives the codes of the four bands (250 Hz to
+2 kHz) at each step.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 39 39
 
-   * - VPTAT step (LSB)
+   * - Threshold step (LSB)
      - Codes at ss_cold
      - Codes at ff_hot
    * - -1.0
-     - 21, 19, 18, 16
-     - 20, 19, 16, 14
+     - 19, 18, 17, 15
+     - 19, 17, 15, 12
    * - -0.5
-     - 21, 19, 18, 16
+     - 20, 18, 17, 16
      - 20, 18, 16, 13
    * - 0
      - 21, 19, 18, 16
      - 20, 18, 16, 13
    * - +0.5
-     - 21, 19, 17, 16
-     - 20, 18, 16, 13
+     - 21, 19, 18, 17
+     - 21, 19, 17, 14
    * - +1.0
-     - 20, 19, 17, 16
-     - 20, 18, 16, 13
+     - 22, 20, 19, 17
+     - 21, 19, 17, 14
 
 The next table holds the figures to the rows of the sweep.
 
@@ -227,28 +238,31 @@ The next table holds the figures to the rows of the sweep.
      - at most 1
      - 1
      - 1
-   * - code falls while VPTAT rises
+   * - code falls while the threshold rises
      - 0
-     - 2
-     - 2
+     - 0
+     - 0
    * - largest spread of a band's centre error (%)
      - at most 3
-     - 1.91
-     - 2.26
+     - 1.71
+     - 1.37
    * - centre error of largest magnitude (%)
      -
-     - -9.16
-     - +6.03
+     - -7.76
+     - +7.12
 
-Every code moves by one at most and the error of each band spreads by no
-more than one LSB, so the rounding holds its budget (design review R3).
-VPTAT also sets the reference current (IREF = VPTAT/RREF), so the band
-current and the replica's target move together and a code ideally stays
-put. In two bands at each corner the code fell by one as VPTAT rose, which
-means that the band current rose slightly faster than VPTAT. The row that
-asks the code never to fall assumed a fixed current and is missed; it stays
-as written and is listed in ``signoff/pending``. A sweep of the comparator's
-threshold alone would need VPTAT on two pins and is not built.
+Every code rises with the threshold by one code at most per half-LSB step,
+and the error of each band spreads by 1.1 to 1.7%, so the rounding holds its
+budget (design review R3). The 250 Hz band at ss_cold moves three codes over
+the two LSB because it sits near code 21, where one code is about 1/51 of
+the tail rather than the 1/46 of code 16. The largest errors are the bands'
+own offsets at these corners, as in the nominal trim.
+
+An earlier run on commit ba50aac stepped the shared VPTAT source. The codes
+then stayed within one of nominal, and in two bands at each corner a code
+fell by one as VPTAT rose, so the band current rose slightly faster than
+VPTAT. That run tested the ratio of the two uses of VPTAT, not the rounding,
+and its error spans were 1.91% (ss_cold) and 2.26% (ff_hot).
 
 4. Mismatch at the extreme corners
 ==================================
