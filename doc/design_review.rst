@@ -65,8 +65,8 @@ a make target is named.
        after EN, and a feedback bias that settles within 1 ms.
      - Bench bank raises EN 25 us after the supply ramp and prints the four
        codes and band 0's centre error from the 250 Hz phase (project row
-       band0_phase_error). Recalibration on transistors is not built yet and
-       is listed in signoff/pending.
+       band0_phase_error); ``make recalibration`` repeats the search with the
+       logic acting (GODET sweeps, section 5).
    * - R6
      - Re-parsing the kit at every trial code costs 2 to 4 hours of CPU.
      - moderate

@@ -197,8 +197,9 @@ the search decides on the replica against the stepped threshold. The error
 of each centre is taken against its target scaled with the threshold, since
 the trimmed centre follows the threshold over the reference.
 
-The sweep ran on commit 138ad79 (the bench of commit 6c8ac53 on main) at
-ss_cold and ff_hot. The table gives the codes of the four bands (250 Hz to
+The sweep ran at ss_cold and ff_hot with the change of commit 6c8ac53 applied
+to commit 534bf3b. The commit between them on main (76c50a9) changes only
+benches that this sweep does not use. The table gives the codes of the four bands (250 Hz to
 2 kHz) at each step.
 
 .. list-table::
