@@ -404,8 +404,8 @@ matching (pair W 320, L 1, load W 8, L 16) -29.7 dBc at ss_cold and -30.0 dBc
 at tt. A scratch run at ss_cold put -30.3 dBc of second harmonic at the C4
 output, and the multiplier, cascode and TIA add almost nothing. The single
 gate-driven feedback nfet, whose current follows 1 - exp(-VDS/UT) across the
-16 mV output swing, is the suspected source, and a symmetric pair has not
-been tried.
+16 mV output swing, was the suspected source. The pfet feedback pair of 1.14
+confirmed it and meets the row (-43.5 dBc at ss_cold).
 
 5.2 Drift without recalibration
 -------------------------------
@@ -518,6 +518,38 @@ timing, gives the same replica margin as the search (-21.36 mV), and the
 search's margins at codes 18 and 19 (-1.56 and +8.22 mV) bracket VPTAT.
 Scratch decks need the sign-off settings (ngbehavior=hsa): without them the
 extracted band's replica charged 12 mV higher in that sample.
+
+5.6 Recovery after overdrive
+----------------------------
+``make overdrive`` (100 mV at 700 Hz, every weight at +7) rerun on commit
+534bf3b at ss_cold gave 1.20 ms against 1 ms for the output to come within 5%
+of the scaled small-signal response. Scratch runs at the same codes, with
+each band's nodes saved, found the memory in the floating nodes of bands 0
+and 1. At the end of the burst the charge on X differs from the linear
+response's by 39 and 112 mV times one MIM unit, and it relaxes with each
+band's high-pass time constant, about 1.3 ms in band 0. At 1 ms the C4
+outputs of bands 0 and 1 still sit 22 and 14 mV above the linear response,
+which puts the bank output 72 mV off against the 53 mV allowed.
+
+The stages swing 245 to 400 mV peak to peak, so the feedback pair, linear
+over about +-70 mV, runs at its tail current for much of each period. The
+mirrors were cleared first. With the pair's nfet mirror (MD, MO) or the
+OTA's load mirror made 16 times smaller in area, so that it follows within
+the period, the recovery stayed at 1.21 and 1.19 ms. An ideal 4:1 attenuator
+in front of MA's gate, with the pair's tail raised four times so that its
+small-signal transconductance holds (centres within 0.9% of the built
+stage's), brought the recovery to 0.27 ms. The pair's linear range is the
+cause.
+
+A multi-tanh doublet would widen it at the same headroom: two pairs of unit
+fingers in 4:1 ratio with opposite offsets, each with its own tail. In a
+scratch netlist of the extracted band it recovered in 0.65 ms at ss_cold and
+0.55 ms at ff_hot, against 0.99 ms at ff_hot for the built stage. Its
+small-signal centres came out 12 to 20% higher than the built stage's and
+moved little with the tails, which is not understood yet, so the comparison
+is not at equal response. The doublet changes the feedback element's
+topology and is not built. Its review is in section 5 of the GODET design
+review.
 
 6. Bank waveform
 ================

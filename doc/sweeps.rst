@@ -181,6 +181,13 @@ linear response by more than 5% of its peak for 1.24 ms at ss_cold and
 1.3 ms) acting on that drift. The row is missed and listed in
 ``signoff/pending``.
 
+The target was rerun at ss_cold on commit 534bf3b, with the comparator's
+wells on VDDA and the comparator enabled through the search. The codes were
+21, 19, 18 and 16, the cascode kept 39% of its current, the output swung
+1183 mV, and the recovery took 1.20 ms (missed). Scratch runs on the same
+netlist traced the memory to the feedback pairs of bands 0 and 1, which leave
+their linear range during the burst (design notes 5.6).
+
 3. VPTAT sweep
 ==============
 
