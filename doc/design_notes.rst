@@ -542,14 +542,18 @@ stage's), brought the recovery to 0.27 ms. The pair's linear range is the
 cause.
 
 A multi-tanh doublet would widen it at the same headroom: two pairs of unit
-fingers in 4:1 ratio with opposite offsets, each with its own tail. In a
-scratch netlist of the extracted band it recovered in 0.65 ms at ss_cold and
-0.55 ms at ff_hot, against 0.99 ms at ff_hot for the built stage. Its
-small-signal centres came out 12 to 20% higher than the built stage's and
-moved little with the tails, which is not understood yet, so the comparison
-is not at equal response. The doublet changes the feedback element's
-topology and is not built. Its review is in section 5 of the GODET design
-review.
+fingers (W 8, L 1) in 6:1 ratio with opposite offsets, each with its own tail
+equal to today's, so that the small-signal transconductance stays near the
+single pair's. In a scratch netlist of the extracted band at the same codes
+it recovered in 0.53 ms at ss_cold and 0.42 ms at ff_hot, against 1.20 and
+0.99 ms for the built stage, and its untrimmed centres came out 3.0 to 4.5%
+(ss_cold) and 5.4 to 5.8% (ff_hot) higher, which the trim takes up. A 4:1
+doublet with the same tails recovered in 0.66 ms at ss_cold with its centres
+16 to 17% higher. Tail copies with narrower fingers than the built mirror's
+gave wrong centres in a first set of these runs, so every tail of the runs
+above repeats the built mirror's device. The doublet changes the feedback
+element's topology and is not built. Its review is in section 5 of the GODET
+design review.
 
 6. Bank waveform
 ================
