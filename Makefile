@@ -69,9 +69,9 @@ vptat_sweep: all
 # every block's shortest bench at the crossings of the supply, temperature and passive ranges
 crossings: all
 	@mkdir -p build/sweeps
-	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) --samples 0 || exit 1; \
-	done | tee build/sweeps/crossings.log
+	set -o pipefail; ( status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
+	done; exit $$status ) | tee build/sweeps/crossings.log
 
 # ------------------------------------------------------------------------------
 # Main job and tests
