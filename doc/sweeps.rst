@@ -181,10 +181,14 @@ linear response by more than 5% of its peak for 1.24 ms at ss_cold and
 1.3 ms) acting on that drift. The row is missed and listed in
 ``signoff/pending``.
 
-The target was rerun at ss_cold on commit 534bf3b, with the comparator's
-wells on VDDA and the comparator enabled through the search. The codes were
-21, 19, 18 and 16, the cascode kept 39% of its current, the output swung
-1183 mV, and the recovery took 1.20 ms (missed). Scratch runs on the same
+The target was rerun at ss_cold on commit 534bf3b and at ff_hot on commit
+811389e, with the comparator's wells on VDDA and the comparator enabled
+through the search. From commit 76c50a9 on, the bench also parks the
+comparator disabled after the search, as the logic leaves it; a scratch run
+at ss_cold with it parked gave the same 1.20 ms. At ss_cold the codes were 21, 19, 18 and 16, the
+cascode kept 39% of its current, the output swung 1183 mV, and the recovery
+took 1.20 ms (missed). At ff_hot the codes were 20, 18, 16 and 13, the cascode
+kept 45%, the output swung 1174 mV, and the recovery took 0.99 ms (met). Scratch runs on the same
 netlist traced the memory to the feedback pairs of bands 0 and 1, which leave
 their linear range during the burst (design notes 5.6).
 
