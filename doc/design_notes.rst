@@ -551,9 +551,13 @@ it recovered in 0.53 ms at ss_cold and 0.42 ms at ff_hot, against 1.20 and
 doublet with the same tails recovered in 0.66 ms at ss_cold with its centres
 16 to 17% higher. Tail copies with narrower fingers than the built mirror's
 gave wrong centres in a first set of these runs, so every tail of the runs
-above repeats the built mirror's device. The doublet changes the feedback
-element's topology and is not built. Its review is in section 5 of the GODET
-design review.
+above repeats the built mirror's device. The review of the doublet (GODET
+design review, section 5) found that each of its pairs runs off the centre of
+its tanh, so the threshold mismatch between the pairs moves the high-pass
+corner directly, by about 1.4% of the centre per sigma. The ss_cold mismatch
+results already reach -9.56%, so the doublet is not built. An element that
+widens the range and keeps a symmetric pair, or the doublet with units large
+enough for its mismatch, is the next attempt.
 
 6. Bank waveform
 ================

@@ -264,3 +264,58 @@ with the fixes of D1 and D2.
      - minor
      - Accepted.
      - Bench noise (stretch row input_noise).
+
+5. Review of a wider-range feedback element
+===========================================
+
+The output's recovery after a 100 mV burst is set by the feedback pair's
+linear range (design notes 5.6). A multi-tanh doublet was proposed in its
+place: two pfet_01v8 pairs of W 8, L 1 units in 4:1 ratio with opposite
+offsets, each with its own cascoded tail from the PG mirror, both A-side
+drains on the nfet mirror and both B-side drains on X. It was reviewed
+before it was built, on one band's schematic at ss_cold, tt and ff_hot. The
+proposal is not built on finding O1, and the overdrive recovery stays listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - O1
+     - Each pair of the doublet runs off the centre of its tanh, so a
+       threshold difference between the two pairs moves the element's gm in
+       proportion. With the kit's pfet_01v8 threshold mismatch the imbalance
+       has a sigma of 3.27 mV, and one sigma moved the 2 kHz band's centre by
+       +1.42% and -1.45% at ss_cold, against -0.006% for the same offset in
+       today's pair. Added to the recorded ss_cold mismatch results (-9.56%
+       and -8.47%) it reaches about -11.0% and -9.9%.
+     - serious
+     - Proposal not built. Larger units (sigma falls with the square root of
+       the area) or a symmetric pair with attenuation or degeneration would
+       avoid the term.
+     - Bench trim with 20 mismatch samples at tt, make target mismatch at
+       ss_cold and ff_hot, for any element that replaces the pair.
+   * - O2
+     - In a 4:1 pair the capacitance on each source node changes the
+       differential output, so the element's gm rises above a pole-zero pair.
+       With 80 fF and 200 fF on the source nodes the 250 Hz band's centre
+       moved +1.65% and +3.75% at ss_cold, against +0.55% and +0.90% for
+       today's pair.
+     - moderate
+     - Drawn well and route loads of both source nodes in the schematic,
+       kept equal, and the tail ratio chosen on the extracted band.
+     - Band bench .ac on the extracted band against the schematic.
+   * - O3
+     - Tails set by a narrower mirror device (W 6.25 against the W 8 diode,
+       L 16) carried 0.874, 0.859 and 0.834 of IT at ss_cold, tt and
+       ff_hot against 0.781, which moved band 0's lower edge +8.1%, +6.6%
+       and +3.3%.
+     - minor
+     - Every tail built from whole W 8, L 16 units, with the ratio set by
+       unit counts.
+     - Operating-point tail ratio printed at the three corners.
