@@ -23,13 +23,13 @@ after that change.
 
 ``make crossings`` runs each block's shortest bench at four corners that the
 specified ranges allow beside the three sign-off corners, without mismatch
-samples. The trim ran on commit dcfd981 and the other benches on 3f22b97,
-which differs from it only in the Makefile and the VPTAT sweep bench. Both
-held the replica in reset for one period per trial (design notes 1.16). The
-THD bench joined the target later and ran on commit e4cba0c, whose band has
-the wider sink of design notes 5.4; its figures at the four crossings are
--40.9 (ss_cold_hv), -42.8 (ff_hot_lv), -45.0 (ff_hot_rc_high) and -39.4 dBc
-(ss_cold_rc_low), so THD keeps more than 9 dB of margin. The table below gives the crossing corners.
+samples. The figures below come from commit 811389e, with the comparator's
+wells on VDDA and the comparator enabled through the search. The first run
+of the target stopped at the trim's missed rows, so the THD bench ran alone
+on the same commit; the target now runs every bench before it reports a
+miss. Earlier runs (commits dcfd981, 3f22b97 and e4cba0c) gave codes within
+one of these and trimmed centres within 3.5%, before the sink of design notes
+5.4 was widened. The table below gives the crossing corners.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ the four crossings, as the next table shows (worst value over the four).
      - Where
    * - pm_c4 (deg)
      - at least 55
-     - 70.9
+     - 70.4
      - ff_hot_lv
    * - pm_rgc (deg)
      - at least 55
@@ -94,7 +94,7 @@ the four crossings, as the next table shows (worst value over the four).
      - ss_cold_rc_low
    * - peak_gain (dB)
      - 10 to 14
-     - 12.16 to 13.10
+     - 12.16 to 13.09
      - ss_cold_rc_low, ff_hot_rc_high
    * - tail_headroom (V)
      - at least 0.15
@@ -106,40 +106,51 @@ the four crossings, as the next table shows (worst value over the four).
      - ss_cold_rc_low
 
 The trim misses at fast transistors with high passives and runs out of code
-at slow transistors with low passives. The table gives the codes and trimmed
-centres of the four bands (250 Hz to 2 kHz).
+at slow transistors with low passives. The table gives the codes, the
+untrimmed centre errors at code 16 and the trimmed centre errors of the four
+bands (250 Hz to 2 kHz).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 28 50
+   :widths: 20 22 29 29
 
    * - Corner
      - Codes
-     - Trimmed centre error (%)
+     - Untrimmed error (%)
+     - Trimmed error (%)
    * - ss_cold_hv
-     - 19, 18, 16, 15
-     - -3.9, -4.0, -6.8, -8.4
+     - 19, 18, 17, 15
+     - -8.3, -6.5, -5.3, -5.0
+     - -2.4, -2.5, -3.3, -7.0
    * - ff_hot_lv
      - 21, 19, 17, 14
-     - +4.4, +3.8, +3.9, +1.9
+     - -4.7, -1.2, +3.1, +8.0
+     - +5.9, +5.3, +5.4, +3.4
    * - ff_hot_rc_high
      - 31, 31, 31, 31
-     - -22.3, -20.1, -16.9, -13.1
+     - -40.9, -38.9, -36.3, -33.3
+     - -21.2, -18.9, -15.7, -11.9
    * - ss_cold_rc_low
      - 0, 0, 0, 0
-     - -5.7, -3.9, -2.8, -2.6
+     - +45.9, +48.3, +49.7, +49.4
+     - -4.2, -2.4, -1.2, -1.0
 
 The code a band needs goes with the product of the poly resistance (the band
 input current is VPTAT/RREF) and the MIM capacitance (the replica), and with
 the ratio of the short bias-line diode to the long unit fingers, which moves
 with the MOS corner. At the three sign-off corners these terms partly cancel
-and the codes stay near 20. With fast transistors and high passives the
-band needs about 25% more tail current than code 31 gives, and the centres
-land 13 to 22% low. With slow transistors and low passives it needs less than
-code 0, so the centres land 2.6 to 5.7% low with no code left for mismatch.
-The trim range, 30 to 61 units, does not cover these crossings. Covering them needs a wider range
-(a sixth bit, or a smaller offset K with a finer LSB) or a reference current
-that follows the MIM capacitance, which is not built. The case is listed in
+and the codes stay near 20. Since a band's centre goes with its tail
+current, the table shows what the crossings ask for. At ff_hot_rc_high code
+31 (61 units) leaves the centres 12 to 21% low, so the bands need 69 to 77
+units. At ss_cold_rc_low code 16 (46 units) puts them 46 to 50% high, so they
+need about 31 units, while the replica already stops at code 0 (30 units).
+The tail must span a ratio of about 2.5 before any room for mismatch. The
+DAC gives K + D units with K = 30 and a 5-bit D, a ratio of 61/30 = 2.03. A
+5-bit DAC spanning 2.5 needs K of about 21, whose LSB of 4.8% at code 0
+breaks the 3% budget of design review R3, so the crossings cannot be covered
+with the specification's 5-bit DAC and the budgeted LSB. A sixth bit or a
+reference current that follows the MIM capacitance would cover them and is
+not built. The case is listed in
 ``signoff/pending``.
 
 2. Overdrive

@@ -91,7 +91,7 @@ disabled, while the logic enables it for the whole search (design notes 4.6).
 | `make recalibration` | ba50aac | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
 | `make overdrive` | 534bf3b (ss_cold), 811389e (ff_hot) | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.20 ms at ss_cold (missed, cause in design notes 5.6) and 0.99 ms at ff_hot (met) against 1 ms |
 | `make vptat_sweep` | 6c8ac53 | comparator threshold alone in half-LSB steps across two LSB at ss_cold and ff_hot, reference at nominal VPTAT | codes rise by one at most per step and never fall, error spans 1.71 and 1.37% (all three rows met) |
-| `make crossings` | 3f22b97, dcfd981 (trim), e4cba0c (THD) | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -13 to -22%) |
+| `make crossings` | 811389e | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed) |
 
 ### 1.3 Drawn band
 
