@@ -127,7 +127,10 @@ def pwl(changes, vdd):
         if new != level:
             points += [(time, level), (time + EDGE, new)]
             level = new
-    text = " ".join(f"{t:.6e} {vdd * v:g}" for t, v in points)
+    # Times keep every digit. Rounded to seven, an edge could start a fraction
+    # of a nanosecond before the strobe that it follows, and the reset's or
+    # the comparator's kick then leaked into the margin read at the strobe.
+    text = " ".join(f"{t!r} {vdd * v:g}" for t, v in points)
     return f"pwl({text})"
 
 

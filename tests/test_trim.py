@@ -158,6 +158,19 @@ def test_comparator_enabled_for_the_whole_search_only():
     assert np.interp(slots[-1][2] + 1e-6, times, levels) == 0
 
 
+def test_control_edges_start_exactly_at_the_strobes():
+    slots = trim.schedule()
+    strobes = {strobe for _, _, strobe in slots}
+    for text in trim.control_sources(slots, 1.8).values():
+        values = [float(v) for v in text[4:-1].split()]
+        times = values[0::2]
+        starts = [t for t in times[1:] if t - trim.EDGE not in times]
+        # every edge that follows a strobe starts on it, to the last digit
+        near = [t for t in starts if any(abs(t - s) < 1e-6 for s in strobes)]
+        assert near
+        assert all(t in strobes for t in near)
+
+
 def test_search_trims_every_band_with_alter_and_resume():
     session = FakeSession(0.4 / 19.5)
     bank = trim.Bank(session, 1.8)
