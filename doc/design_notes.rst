@@ -217,6 +217,20 @@ each code change, so the sequence takes 167 periods (5.1 ms) instead of the
 plan's 147. With two periods the repeat differs by 19 uV at ss_cold (scratch
 run of the trim bench, extracted band, no mismatch).
 
+Under mismatch the repeat reached 501 uV at ss_cold (sample 8). Scratch runs
+of that sample, with every node saved, compared the first trial and the
+repeat at the same code. The unit bias line differs by under 2 uV, so it is
+not the node. The replica's summing node (RSUM, with the drains of the R4 and
+RK groups) starts the repeat's reset 4.5 mV away from where it started the
+first trial's, after 2.4 ms on its dump while the other bands were searched,
+and it is still 0.2 mV away and settling when the charge starts. The ramps
+part fastest in the first half period (93 uV) while RSUM settles, and then by
+about 35 uV a period, a current about 0.07% higher, which was not traced to a
+node. Four periods of reset instead of two brought the
+difference just before the strobe from 500 to 307 uV in the same sample; the
+logic and the bench keep two, because the row is judged at the nominal
+corners, where it holds.
+
 2. Signal path and reference
 ============================
 
@@ -391,6 +405,23 @@ row trim_repeat allows 400 uV), so the enabled comparator carried some memory
 of the earlier trials into the replica; the mismatch samples reached 1061 uV
 (GODET sweeps, section 4). Both came from the comparator's input wells, which
 now sit on VDDA (3.7).
+
+4.7 Edge times of the trim controls
+-----------------------------------
+The trim bench reads each trial's margin at the strobe, which is also the
+time at which the next slot's reset starts and, after the last slot, the
+comparator is disabled. Its PWL controls wrote their times with seven
+digits, so an edge could start up to half a nanosecond before the strobe,
+and the margin then took in part of the edge's kick. In a scratch run of
+ss_cold sample 8 with four periods of reset, the comparator's disable pulled
+the replica 4 mV down within 2 ns, and the margin of the repeated trial came
+out 244 uV low (64 uV against the 307 uV that the two ramps differ by just
+before the strobe). The controls now keep every digit of their times, so an
+edge starts exactly on its strobe and the margin is the value before it. A
+trim at ss_cold without mismatch then set band 0 to code 20 (-3.4%) instead
+of 21 (-1.5%), and the repeat of band 0's first trial read 220 uV instead of
+50 uV, both within their rows. Every trim figure and sweep made before
+commit e955540 was read with the rounded times.
 
 5. Rows still missed
 ====================
