@@ -222,7 +222,7 @@ of that sample, with every node saved, compared the first trial and the
 repeat at the same code. The unit bias line differs by under 2 uV, so it is
 not the node. The replica's summing node (RSUM, with the drains of the R4 and
 RK groups) starts the repeat's reset 4.5 mV away from where it started the
-first trial's, after 2.4 ms on its dump while the other bands were searched,
+first trial's, after 2 ms on its dump while the other bands were searched,
 and it is still 0.2 mV away and settling when the charge starts. The ramps
 part fastest in the first half period (93 uV) while RSUM settles, and then by
 about 35 uV a period, a current about 0.07% higher, which was not traced to a
