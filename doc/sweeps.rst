@@ -14,9 +14,9 @@ design notes) and every other block from its schematic. Each section names
 the commit that it ran on. A row of the sweeps that is missed is listed in
 ``signoff/pending``. Runs before commit 5a65fd6 read the replica with the
 comparator disabled; from that commit on, the trim bench enables it for the
-whole search as the logic does (design notes 4.6). Only the threshold sweep
-of section 3 and the third and fourth mismatch runs of section 4 were made
-after that change.
+whole search as the logic does (design notes 4.6); the recalibration runs the
+logic itself. Commit e955540 corrected the trim bench's edge times (design
+notes 4.7), and only the fifth mismatch run of section 4 was made after it.
 
 1. Range crossings
 ==================
@@ -291,7 +291,7 @@ and its error spans were 1.91% (ss_cold) and 2.26% (ff_hot).
 ==================================
 
 ``make mismatch`` runs the trim bench with 20 fixed-seed mismatch samples at
-ss_cold and at ff_hot. It ran four times. The first run (commit ba50aac)
+ss_cold and at ff_hot. It ran five times. The first run (commit ba50aac)
 found every band low at ss_cold and high at ff_hot, with the worst band means
 at -8.36% (2 kHz band, ss_cold) and +4.80% (500 Hz band, ff_hot); four band
 results in three ss_cold samples missed 10% (-10.3 to -10.6%). The feedback
@@ -399,6 +399,17 @@ of -9.56% (2 kHz band), all within 10%. One band result of 160 misses, and the
 band 0's first code reaches 501 uV at ss_cold (6 of 20 samples above 400 uV)
 and 468 uV at ff_hot (6 of 20), against 50 and 55 uV in the nominal runs.
 
+A fifth run (commit e955540) followed the correction of the trim bench's
+edge times (design notes 4.7), with the same netlist and seeds. Its figures
+come within 0.2% of the fourth run's: band means -2.50, -3.33, -4.86 and
+-6.73% at ss_cold (sigma 2.08, 1.66, 1.33 and 1.49%, worst -9.56% in the 2 kHz
+band of sample 10) and +6.64, +5.96, +5.18 and +4.37% at ff_hot (sigma 1.82,
+1.85, 1.29 and 1.50%). The one miss of 160 is again the 250 Hz band of ff_hot
+sample 17 at +11.47%, and the 3-sigma spread reaches -11.2% at ss_cold and
++12.1% at ff_hot. The nominal runs of the same target trim ss_cold to -3.39,
+-3.47, -4.14 and -7.69% (band 0 at code 20, one below the fourth run) and
+ff_hot to +5.95, +5.39, +5.45 and +3.40%.
+
 Every run repeats band 0's first trial at the end of each search. In the third
 run, with the comparator's wells on its source, the nominal runs give 220 uV
 at ss_cold and 39 uV at ff_hot (19 and 31 uV with it disabled), and the
@@ -410,13 +421,24 @@ uV) compared the two replica ramps. They started within 10 uV of each other,
 and the repeat then gained 150 uV in the first period of its charge and still
 30 uV a period at the end of the eight-period window, a current about 0.1%
 higher in the repeat than in the first trial, which the two periods of reset
-(design notes 1.16) do not remove. The node that drifts was not found; the
-comparator's wells added to it in the third run (design notes 3.7).
+(design notes 1.16) do not remove. The comparator's wells added to it in the
+third run (design notes 3.7). In the fifth run the repeat reaches 501 uV at
+ss_cold and 467 uV at ff_hot (six of 20 above 400 uV at each), and 220 and
+55 uV in the nominal runs, where the row holds. The repeat goes with band
+0's final code, from which the repeat returns to code 16. It reaches 396 to
+501 uV at ss_cold and 300 to 467 uV at ff_hot where that code is 18 or 22
+(binary ending in 10), 207 to 237 uV at ss_cold where it is 20, and 14 to
+111 uV for every other code. Scratch runs of ss_cold sample 8 place the early part of
+the difference in the replica's summing node, still settling after the
+two periods of reset, and four periods take the difference from 500 to
+307 uV (design notes 1.16).
 
 5. Recalibration
 ================
 
-``make recalibration`` ran on commit ba50aac at tt. The bank is calibrated
+``make recalibration`` ran on commit 811389e at tt, with the comparator's wells
+on VDDA (an earlier run on commit ba50aac gave the same rows, with codes 21,
+19, 16 and 14). The bank is calibrated
 by the logic after EN, EN falls at 14.0 ms and rises again at 14.5 ms, and a
 250 Hz tone of 10 mV runs throughout with band 0 at +7. The table holds the
 figures to the rows of the sweep.
@@ -430,7 +452,7 @@ figures to the rows of the sweep.
      - tt
    * - largest code change against the first calibration
      - at most 1
-     - 0 (codes 21, 19, 16, 14 both times)
+     - 0 (codes 21, 19, 17, 15 both times)
    * - calibration done after the second EN (ms)
      - at most 10
      - 5.17
@@ -439,7 +461,7 @@ figures to the rows of the sweep.
      - 1
    * - 250 Hz amplitude 10 to 14 ms after the second EN against before (%)
      - at most 5
-     - 0.62
+     - 0.60
 
 CAL_DONE falls 0.07 ms after EN rises again, once the logic has synchronised
 EN, stays low during the search and rises once.

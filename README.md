@@ -83,12 +83,14 @@ The sweeps below are too long for CI. Each is a make target on
 `sweeps/godet_sweeps.toml`, and "GODET sweeps" (doc/sweeps.rst) records its
 run, commit and tables. Every figure is from the bank with the extracted
 band. Runs before commit 5a65fd6 read the replica with the comparator
-disabled, while the logic enables it for the whole search (design notes 4.6).
+disabled, while the logic enables it for the whole search (design notes 4.6),
+and trim runs before commit e955540 read it with edge times rounded to seven
+digits (design notes 4.7).
 
 | target | commit | what runs | result |
 |--------|--------|-----------|--------|
-| `make mismatch` | 253ba29 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot, comparator enabled | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.2 to +12.4% (missed); repeat of one code up to 501 uV in the samples (listed) |
-| `make recalibration` | ba50aac | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 16, 14), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.62% of its level (met) |
+| `make mismatch` | e955540 | trim, 20 fixed-seed mismatch samples at ss_cold and ff_hot, comparator enabled, exact edge times | ss_cold: every sample within 10% (worst -9.56%). ff_hot: one band result of 80 misses (+11.47%, 250 Hz band); 3-sigma spread -11.2 to +12.1% (missed); repeat of one code up to 501 uV in the samples (listed) |
+| `make recalibration` | 811389e | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 17, 15), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.60% of its level (met) |
 | `make overdrive` | 534bf3b (ss_cold), 811389e (ff_hot) | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.20 ms at ss_cold (missed, cause in design notes 5.6) and 0.99 ms at ff_hot (met) against 1 ms |
 | `make vptat_sweep` | 6c8ac53 | comparator threshold alone in half-LSB steps across two LSB at ss_cold and ff_hot, reference at nominal VPTAT | codes rise by one at most per step and never fall, error spans 1.71 and 1.37% (all three rows met) |
 | `make crossings` | 811389e | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed) |
