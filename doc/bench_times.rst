@@ -22,7 +22,8 @@ gain is within the spread between runs. A CI run of commit 253ba29 (comparator
 wells on VDDA, trim bench with the comparator enabled) took 42.6 minutes while
 a mismatch sweep ran beside it at the lowest priority; its bench times were
 not read. The next CI run, of commit d5d1d2d (documents only since 253ba29),
-took 44.9 minutes with nothing beside it.
+took 44.9 minutes with nothing beside it. The CI run of commit 0b45040 (trim controls with exact edge times) took
+about 43 minutes with nothing beside it.
 
 .. list-table::
    :header-rows: 1

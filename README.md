@@ -30,7 +30,7 @@ whole number of clock periods and compares it with VPTAT.
 
 Each row below is a row of the specification or of the project, with its
 limit and the figures of one whole CI run (`.ci/run` on a fresh clone of
-commit 253ba29, both configurations). The column "source" says where a figure
+commit 0b45040, both configurations). The column "source" says where a figure
 comes from. "Extracted" means the bank with the drawn band taken from its
 extracted layout (fingers merged) and every other block from its schematic.
 "Schematic" means a bench of schematic blocks alone. No figure comes from a
@@ -41,7 +41,7 @@ without mismatch are the trim bench's own, from its log in the same run.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |-----|-------|-------|--------|----|---------|--------|
-| centre after trim, 250 Hz (%) | trim | -10 to 10 | extracted | +3.0 | -1.5 | +6.0 |
+| centre after trim, 250 Hz (%) | trim | -10 to 10 | extracted | +3.0 | -3.4 | +6.0 |
 | centre after trim, 500 Hz (%) | trim | -10 to 10 | extracted | +2.6 | -3.5 | +5.4 |
 | centre after trim, 1 kHz (%) | trim | -10 to 10 | extracted | +2.0 | -4.1 | +5.5 |
 | centre after trim, 2 kHz (%) | trim | -10 to 10 | extracted | -1.6 | -7.7 | +3.4 |
@@ -51,9 +51,9 @@ without mismatch are the trim bench's own, from its log in the same run.
 | 250 Hz amplitude error at 10 ms (%) | bank | at most 5 | extracted | 0.04 | 0.04 | 0.01 |
 | 250 Hz tone gain, whole bank (dB) | bank | 10 to 14 | extracted | 12.65 | 12.14 | 13.28 |
 | analog supply current (uA) | bank | at most 30 | extracted | 21.3 |  |  |
-| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | extracted | +2.1 | -2.0 | +5.1 |
-| largest code step between logic and static trim | bank | at most 1 | extracted | 1 | 0 | 1 |
-| replica repeat at one code (uV) | trim | at most 400 | extracted | 7 | 50 | 55 |
+| band 0 centre from the 250 Hz phase (%) | bank | -10 to 10 | extracted | +2.1 | -2.1 | +5.1 |
+| largest code step between logic and static trim | bank | at most 1 | extracted | 1 | 1 | 1 |
+| replica repeat at one code (uV) | trim | at most 400 | extracted | 6 | 220 | 55 |
 | phase margin, C4 stage, 2 kHz band (deg) | c4_loop | at least 55 | extracted | 72.1 | 73.8 | 70.4 |
 | phase margin, regulated cascode (deg) | rgc_loop | at least 55 | schematic | 88.3 | 88.6 | 87.9 |
 | phase margin, TIA (deg) | tia_loop | at least 55 | schematic | 70.5 | 76.9 | 62.5 |
@@ -61,11 +61,11 @@ without mismatch are the trim bench's own, from its log in the same run.
 | reference start-up (us) | startup | at most 200 | schematic | 20.1 | 21.4 | 20.0 |
 | smallest pfet tail VSD (V) | band | at least 0.15 | extracted | 0.67 | 0.38 | 1.01 |
 | input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | extracted | 149 |  |  |
-| centre drift 0 to 70 C (%), stretch | drift | at most 6 | extracted | 9.7 | 8.6 | 11.4 |
+| centre drift 0 to 70 C (%), stretch | drift | at most 6 | extracted | 9.7 | 8.7 | 11.4 |
 | centre after trim, 250 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -1.7 to +7.4 (sigma 1.9) | | |
 | centre after trim, 500 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.7 to +6.2 (sigma 1.8) | | |
 | centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
-| centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.6) | | |
+| centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.5) | | |
 
 The model, the cocotb bench of the logic and its OpenROAD flow are not built
 yet, so their rows have no figure.
