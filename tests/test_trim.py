@@ -163,8 +163,8 @@ def test_control_edges_start_exactly_at_the_strobes():
     strobes = {strobe for _, _, strobe in slots}
     for text in trim.control_sources(slots, 1.8).values():
         values = [float(v) for v in text[4:-1].split()]
-        times = values[0::2]
-        starts = [t for t in times[1:] if t - trim.EDGE not in times]
+        # pwl writes each edge as its start and its end, after the point at 0
+        starts = values[0::2][1::2]
         # every edge that follows a strobe starts on it, to the last digit
         near = [t for t in starts if any(abs(t - s) < 1e-6 for s in strobes)]
         assert near
