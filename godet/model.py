@@ -4,13 +4,17 @@
 
 from dataclasses import dataclass
 
-from godet.trim import sar_search
+import numpy as np
+
+from godet.trim import centre_frequency, sar_search
 
 PERIOD  = 1.0 / 32768.0
 BITS    = 5
 CODES   = 1 << BITS
 WINDOWS = (8, 4, 2, 1)
 BANDS   = (250.0, 500.0, 1000.0, 2000.0)
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
 # ------------------------------------------------------------------------------
@@ -65,3 +69,196 @@ class Replica:
         threshold, which the rounding search finds on a monotonic DAC."""
         errors = [abs(self.voltage(code, half=False) - self.threshold) for code in range(CODES)]
         return errors.index(min(errors))
+
+
+# ------------------------------------------------------------------------------
+# C4 stage
+# ------------------------------------------------------------------------------
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+@dataclass
+class Stage:
+    """Small-signal C4 stage: OTA of transconductance gm with a mirror load,
+    feedback pair of transconductance gf with a mirror, C1 from the input,
+    C2 across the stage, Cx on the floating node and Co on the output."""
+
+    c1: float
+    c2: float
+    cx: float
+    co: float
+    gm: float
+    go: float
+    load_pole: float
+    load_gain: float
+    gf: float
+    mirror_pole: float
+    mirror_gain: float
+
+    def transconductance(self, s):
+        return self.gm * (1 + self.load_gain / (1 + s / self.load_pole)) / 2
+
+    def feedback(self, s):
+        return self.gf * (1 + self.mirror_gain / (1 + s / self.mirror_pole)) / 2
+
+    def time_constants(self, s=0.0):
+        """tau_l (high-pass, C2 over gf), tau_h (low-pass), tau_f (feedthrough
+        zero) and tau_o (output load)."""
+        gm, gf = self.transconductance(s), self.feedback(s)
+        ct = self.c1 + self.c2 + self.cx
+        tau_l = self.c2 / gf
+        tau_h = ((self.c2 + self.co) * ct - self.c2 ** 2) / (self.c2 * gm)
+        tau_f = self.c2 / gm
+        tau_o = self.co / gm + self.go * ct / (gf * gm)
+        return tau_l, tau_h, tau_f, tau_o
+
+    def response(self, freq):
+        """VOUT / VIN in the form of equation (2) of "A Programmable
+        Continuous-Time Floating-Gate Fourier Processor" (section II),
+        -(C1/C2) (1 - s tau_f) / (1 + tau_o/tau_l + s tau_h + 1/(s tau_l)),
+        with the OTA's output conductance go as a small loss."""
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        tau_l, tau_h, tau_f, tau_o = self.time_constants(s)
+        loss = self.go / self.transconductance(s)
+        return (-(self.c1 / self.c2) * s * tau_l * (1 - s * tau_f)
+                / (1 + loss + s * (tau_l + tau_o) + s ** 2 * tau_l * tau_h))
+
+    def centre(self):
+        return centre_of(self.response)
+
+
+def centre_of(response, low=10.0, high=40e3, per_decade=400):
+    freq = np.logspace(np.log10(low), np.log10(high),
+                       int(per_decade * np.log10(high / low)) + 1)
+    return centre_frequency(freq, response(freq))
+
+
+# ------------------------------------------------------------------------------
+# Band from its block simulations
+# ------------------------------------------------------------------------------
+
+def dac_currents(points, key):
+    """Current at every code from the operating points at code 0 and at each
+    bit alone, since the steered unit groups add."""
+    by_code = {point["code"]: point[key] for point in points}
+    missing = [code for code in [0] + [1 << bit for bit in range(BITS)] if code not in by_code]
+    if missing:
+        raise ValueError(f"no operating point at codes {missing} for {key}")
+    base = by_code[0]
+    steps = [by_code[1 << bit] - base for bit in range(BITS)]
+    return tuple(base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+                 for code in range(CODES))
+
+
+def log_interpolate(x, xs, ys):
+    """ys against xs on log scales, straight past both ends."""
+    order = np.argsort(xs)
+    lx, ly = np.log(np.asarray(xs, float)[order]), np.log(np.asarray(ys, float)[order])
+    point = np.log(x)
+    if point <= lx[0]:
+        return float(np.exp(ly[0] + (ly[1] - ly[0]) / (lx[1] - lx[0]) * (point - lx[0])))
+    if point >= lx[-1]:
+        return float(np.exp(ly[-1] + (ly[-1] - ly[-2]) / (lx[-1] - lx[-2]) * (point - lx[-1])))
+    return float(np.exp(np.interp(point, lx, ly)))
+
+
+class Band:
+    """One band's DAC, C4 stage, replica and multiplier, from block data."""
+
+    def __init__(self, block, index, vptat):
+        self.index = index
+        self.points = sorted(block["points"], key=lambda point: point["code"])
+        self.tail = dac_currents(self.points, "tail")
+        self.feedback_tail = dac_currents(self.points, "feedback")
+        self.replica_current = dac_currents(self.points, "replica")
+        self.half = block["half"]
+        self.multiplier = {int(weight): values for weight, values in block["multiplier"].items()}
+        self.comparator_capacitance = block["comparator_capacitance"]
+        self.vptat = vptat
+
+    def table(self, key):
+        return [point[key] for point in self.points]
+
+    def against_tail(self, key, tail):
+        return log_interpolate(tail, self.table("tail"), self.table(key))
+
+    def stage(self, code, tail_scale=1.0, feedback_scale=1.0):
+        """The C4 stage at a trim code; the scales move the two currents for
+        what-if and mismatch studies."""
+        tail = self.tail[code] * tail_scale
+        feedback = self.feedback_tail[code] * feedback_scale
+        caps = {key: float(np.interp(tail, self.table("tail"), self.table(key)))
+                for key in ("c1", "c2", "cx", "co", "load_capacitance", "mirror_capacitance")}
+        load_gm = self.against_tail("load_gm", tail)
+        mirror_gm = log_interpolate(feedback, self.table("feedback"), self.table("mirror_gm"))
+        return Stage(c1=caps["c1"], c2=caps["c2"], cx=caps["cx"],
+                     co=caps["co"] + self.multiplier_input(),
+                     gm=self.against_tail("pair_gm", tail),
+                     go=self.against_tail("output_conductance", tail),
+                     load_pole=load_gm / caps["load_capacitance"],
+                     load_gain=float(np.interp(tail, self.table("tail"), self.table("load_gain"))),
+                     gf=log_interpolate(feedback, self.table("feedback"), self.table("feedback_gm")),
+                     mirror_pole=mirror_gm / caps["mirror_capacitance"],
+                     mirror_gain=float(np.interp(feedback, self.table("feedback"),
+                                                 self.table("mirror_gain"))))
+
+    def multiplier_input(self):
+        return self.multiplier[max(self.multiplier)]["input_capacitance"]
+
+    def replica(self, offset=0.0):
+        point = self.points[0]
+        capacitance = (point["replica_capacitance"] + 4 * point["select_line"]
+                       + self.comparator_capacitance)
+        return Replica(self.replica_current, self.half, capacitance, self.vptat + offset,
+                       WINDOWS[self.index])
+
+    def trimmed_code(self, offset=0.0):
+        return self.replica(offset).search()
+
+    def weight_gm(self, weight):
+        """Multiplier transconductance at a signed weight, linear between the
+        magnitudes simulated."""
+        magnitude = abs(int(weight))
+        if magnitude == 0:
+            return 0.0
+        known = sorted(self.multiplier)
+        gms = [self.multiplier[value]["gm"] for value in known]
+        unit = np.interp(magnitude, known, [gm / value for gm, value in zip(gms, known)])
+        return float(np.sign(weight) * magnitude * unit)
+
+
+# ------------------------------------------------------------------------------
+# Bank
+# ------------------------------------------------------------------------------
+
+class Bank:
+    """Four bands summed through their multipliers into the TIA."""
+
+    def __init__(self, parameters):
+        corner = parameters["corner"]
+        self.temp = corner["temp"]
+        self.bands = [Band(block, index, corner["vptat"])
+                      for index, block in enumerate(parameters["bands"])]
+        tia = parameters["transimpedance"]
+        self.tia_freq = np.asarray(tia["freq"], float)
+        self.tia = np.asarray(tia["real"], float) + 1j * np.asarray(tia["imag"], float)
+
+    def transimpedance(self, freq):
+        """VOUT over the summing-node current, RF at audio frequencies."""
+        freq = np.log(np.asarray(freq, float))
+        known = np.log(self.tia_freq)
+        return np.interp(freq, known, self.tia.real) + 1j * np.interp(freq, known, self.tia.imag)
+
+    def codes(self):
+        return [band.trimmed_code() for band in self.bands]
+
+    def response(self, freq, weights, codes=None):
+        """VOUT / VIN of the whole bank. Each multiplier's inputs are crossed,
+        so a positive weight takes the inverted C4 output back in phase."""
+        codes = self.codes() if codes is None else codes
+        total = 0
+        for band, weight, code in zip(self.bands, weights, codes):
+            total = total - band.stage(code).response(freq) * band.weight_gm(weight)
+        return total * -self.transimpedance(freq)

@@ -1,0 +1,63 @@
+# ==============================================================================
+# model_bench.py -- bank model against the transistors at one corner
+# ==============================================================================
+
+import json
+import os
+import sys
+
+from godet import characterise, deck, trim
+from godet.model import BANDS, Bank
+from godet.trim import LABELS, error_pct
+
+PARAMETERS = "model_parameters.json"
+
+
+def simulate(session_factory=None):
+    """Block data of the corner, and the transistors' centres at the codes
+    that the model's own trim picks."""
+    env = deck.environment()
+    sources = lambda vdd: {f"sel{band}": vdd for band in range(4)}
+    bank = trim.open_bank("model", sources, session_factory)
+    parameters = characterise.block_parameters(bank, env)
+    parameters["transimpedance"] = None
+
+    model = Bank(dict(parameters, transimpedance={"freq": [1.0, 2.0], "real": [0, 0],
+                                                  "imag": [0, 0]}))
+    codes = model.codes()
+    for band, code in enumerate(codes):
+        bank.set_code(band, code)
+    characterise.set_weights(bank, 0)
+    centres = bank.centres()
+
+    parameters["transimpedance"] = characterise.transimpedance(bank.session, env)
+    parameters["transistors"] = {"codes": codes, "centres": centres}
+    with open(os.path.join(env["work"], PARAMETERS), "w") as handle:
+        json.dump(parameters, handle, indent=1)
+    return parameters
+
+
+def figures(parameters):
+    model = Bank(parameters)
+    transistors = parameters["transistors"]
+    result = {}
+    for band, (code, measured) in enumerate(zip(transistors["codes"], transistors["centres"])):
+        centre = model.bands[band].stage(code).centre()
+        label = LABELS[band]
+        result[f"f0_error_{label}_pct"] = error_pct(centre, measured)
+        result[f"code_{label}"] = code
+        result[f"f0_model_{label}_pct"] = error_pct(centre, BANDS[band])
+        result[f"f0_transistors_{label}_pct"] = error_pct(measured, BANDS[band])
+    return result
+
+
+def run(session_factory=None):
+    return figures(simulate(session_factory))
+
+
+def main():
+    return deck.bench_main("model", run)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
