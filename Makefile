@@ -12,7 +12,7 @@ PYTHON     ?= python3
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl bank test pytest signoff pending clean \
+.PHONY: all netlist rtl logic bank test pytest signoff pending clean \
         recalibration overdrive vptat_sweep crossings mismatch
 
 all: netlist rtl layout
@@ -40,6 +40,10 @@ rtl: build/rtl/godet_cal_cosim.vvp
 build/rtl/godet_cal_cosim.vvp: rtl/godet_cal.sv rtl/godet_cal_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s godet_cal_cosim -o $@ $^
+
+# cocotb cases against the bank model and the reset test, both in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # ------------------------------------------------------------------------------
 # Sweeps outside CI, recorded in doc/sweeps.rst

@@ -19,7 +19,7 @@ ROOT        = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH       = os.path.join(ROOT, "benches", "logic")
 RTL         = os.path.join(ROOT, "rtl", "godet_cal.sv")
 RESET_TB    = os.path.join(BENCH, "godet_cal_reset_tb.sv")
-TEST_MODULE = "test_godet_cal"
+TEST_MODULE = "godet_cal_bench"
 CHECKS_ENV  = "GODET_LOGIC_CHECKS"
 
 BANDS       = 4
@@ -82,9 +82,9 @@ CALIBRATIONS = {
     "spread": Draw(1107, 0.40, 2.40),
 }
 
-FIRST     = Draw(1201, 0.70, 1.35)
-SECOND    = Draw(1202, 0.70, 1.35)
-WARM      = Draw(1201, 0.70, 1.35, temperature=70.0)
+FIRST     = Draw(1208, 0.70, 1.35)
+SECOND    = Draw(1213, 0.70, 1.35)
+WARM      = Draw(1208, 0.70, 1.35, temperature=70.0)
 
 # name: (strobes before the abort, periods after them)
 ABORTS = {
@@ -267,7 +267,10 @@ class BenchError(Exception):
 
 
 def run_cocotb(work):
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed ({error})") from None
 
     # cocotb hands its own sys.path to the simulator's Python
     for path in (ROOT, BENCH):
@@ -295,10 +298,13 @@ def run_cocotb(work):
 
     if not os.path.exists(results) or not os.path.exists(checks):
         raise BenchError(f"cocotb left no results in {build}")
-    names, _ = read_results_xml(results)
+    names, failed = read_results_xml(results)
     if len(names) != len(case_names()):
         raise BenchError(f"cocotb ran {len(names)} tests, the bench has {len(case_names())}")
-    return failures(read_checks(checks), case_names())
+    count, lines = failures(read_checks(checks), case_names())
+    if failed and not count:
+        raise BenchError(f"cocotb failed {', '.join(failed)} with every check passed")
+    return count, lines
 
 
 def run_reset(work):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_godet_cal.py -- godet_cal searches against the bank model's replicas
+# godet_cal_bench.py -- godet_cal searches against the bank model's replicas
 # ==============================================================================
 
 import json
@@ -21,6 +21,7 @@ PERIOD     = PERIOD_PS * 1e-12
 TOLERANCE  = 1e-9
 COMPARATOR_DELAY_US = 3
 DONE_LIMIT_MS       = 10
+CASE_LIMIT_MS       = 100
 BIAS_WAIT           = 32
 RESET_PERIODS       = 2
 RESET_CODES         = sum(logic.MID_CODE << (BITS * band) for band in range(logic.BANDS))
@@ -328,7 +329,7 @@ class Bench:
 # Cases
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 @cocotb.parametrize(name=list(logic.CALIBRATIONS))
 async def calibration(dut, name):
     bench = await Bench.start(dut, f"calibration_{name}")
@@ -336,7 +337,7 @@ async def calibration(dut, name):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 @cocotb.parametrize(name=list(logic.ABORTS))
 async def abort(dut, name):
     strobes, periods = logic.ABORTS[name]
@@ -349,7 +350,7 @@ async def abort(dut, name):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def recalibration(dut):
     bench = await Bench.start(dut, "recalibration")
     await bench.calibrate("search at 27 C", logic.replicas(logic.FIRST))
@@ -359,7 +360,7 @@ async def recalibration(dut):
     bench.finish()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def reset_band1(dut):
     bench = await Bench.start(dut, "reset_band1")
     await bench.calibrate("first search", logic.replicas(logic.FIRST))
