@@ -6,11 +6,15 @@ import json
 import os
 import sys
 
+import numpy as np
+
 from godet import characterise, deck, trim
 from godet.model import BANDS, Bank
 from godet.trim import LABELS, error_pct
 
 PARAMETERS = "model_parameters.json"
+GAIN_BAND  = 2
+GAIN_CODE  = 16
 
 
 def simulate(session_factory=None):
@@ -48,7 +52,16 @@ def figures(parameters):
         result[f"code_{label}"] = code
         result[f"f0_model_{label}_pct"] = error_pct(centre, BANDS[band])
         result[f"f0_transistors_{label}_pct"] = error_pct(measured, BANDS[band])
+    result["peak_gain_1k_db"] = peak_gain_db(model)
     return result
+
+
+def peak_gain_db(model, band=GAIN_BAND, code=GAIN_CODE):
+    """The band bench's setting: one band at code 16 and weight +7."""
+    weights = [7 if index == band else 0 for index in range(4)]
+    freq = np.logspace(1, np.log10(40e3), 1000)
+    gain = np.abs(model.response(freq, weights, [code] * 4))
+    return float(20 * np.log10(gain.max()))
 
 
 def run(session_factory=None):
