@@ -148,3 +148,22 @@ layout-png: doc/img/godet_band_layout.png
 
 doc/img/godet_band_layout.png: layout/godet_band_png.py build/layout/godet_band.gds
 	klayout -zz -r $< -rd gds=build/layout/godet_band.gds -rd png=$@
+
+# ------------------------------------------------------------------------------
+# Calibration logic, placed and routed
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := build/flow/results/sky130hd/godet_cal/base/6_final.gds
+
+.PHONY: flow flow-png
+
+flow:
+	tclsh flow/godet_cal.tcl
+
+$(FLOW_GDS): rtl/godet_cal.sv $(wildcard flow/*)
+	tclsh flow/godet_cal.tcl
+
+flow-png: doc/img/godet_cal_routed.png
+
+doc/img/godet_cal_routed.png: flow/godet_cal_png.py $(FLOW_GDS)
+	klayout -zz -r $< -rd gds=$(FLOW_GDS) -rd png=$@
