@@ -23,7 +23,7 @@ export ABC_AREA               = 1
 # Corners
 # ------------------------------------------------------------------------------
 
-# Slow is 1.60 V, the kit's nearest supply below 1.62 V, at -40 C because the
+# Slow is 1.60 V, the kit's nearest supply below 1.62 V, at -40 C because most
 # cells are slower cold than hot at that supply. Fast is 1.95 V at -40 C,
 # whose registers have the shorter clock-to-output delay of the two 1.95 V
 # libraries. The kit has no library at 1.98 V.
