@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic bank test pytest signoff pending clean \
-        recalibration overdrive vptat_sweep crossings mismatch
+        recalibration overdrive vptat_sweep crossings mismatch responses
 
 all: netlist rtl layout
 
@@ -65,6 +65,13 @@ recalibration: all
 overdrive: all
 	@mkdir -p build/sweeps
 	signoff sim $(SWEEPS) overdrive --corner ss_cold,ff_hot | tee build/sweeps/overdrive.log
+
+# weight patterns: the model's responses beside a whole-bank .ac on transistors at tt
+responses: all
+	@mkdir -p build/sweeps
+	signoff sim $(SWEEPS) responses --corner tt | tee build/sweeps/responses.log
+	$(PYTHON) -m godet.plot_responses build/signoff/godet_sweeps.sim.responses/spec/responses/tt \
+	  doc/img/weight_responses.png "Weight patterns at tt, model (solid) and transistors (dashed, extracted band)"
 
 vptat_sweep: all
 	@mkdir -p build/sweeps

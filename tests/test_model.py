@@ -202,3 +202,27 @@ def test_bench_figures_refuse_missing_transistor_data():
     del values["transistors"]
     with pytest.raises(KeyError):
         model_bench.figures(values)
+
+
+# ------------------------------------------------------------------------------
+# Weight-pattern comparison
+# ------------------------------------------------------------------------------
+
+def test_largest_difference_takes_the_magnitude_inside_the_band():
+    from godet import responses
+
+    freq = [20.0, 100.0, 1000.0, 20e3]
+    model_db = [0.0, 1.0, 5.0, 30.0]
+    transistors_db = [10.0, 3.0, 4.0, 0.0]
+    # 20 Hz and 20 kHz lie outside 50 Hz to 10 kHz, so their large gaps are ignored
+    assert responses.largest_difference_db(freq, model_db, transistors_db) == pytest.approx(2.0)
+    assert responses.largest_difference_db(freq, transistors_db, model_db) == pytest.approx(2.0)
+
+
+def test_largest_difference_refuses_an_empty_band_and_a_bad_value():
+    from godet import responses
+
+    with pytest.raises(ValueError):
+        responses.largest_difference_db([1.0, 2.0], [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        responses.largest_difference_db([100.0, 1000.0], [0.0, float("nan")], [0.0, 0.0])
