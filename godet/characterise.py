@@ -7,7 +7,8 @@ import re
 import numpy as np
 
 from godet import deck, thd, trim
-from godet.deck import BITS
+from godet.deck import BITS, PERIOD
+from godet.trim import WINDOWS
 
 BAND_CODES   = (0, 1, 2, 4, 8, 16, 31)
 HALF_CODE    = 16
@@ -325,6 +326,44 @@ def transimpedance(session, env):
               for f in TIA_FREQ]
     return {"freq": list(TIA_FREQ), "real": [v.real for v in values],
             "imag": [v.imag for v in values]}
+
+
+# ------------------------------------------------------------------------------
+# Replica charge
+# ------------------------------------------------------------------------------
+
+def charge_slots():
+    """(band, start, strobe) of one trial a band, in the search's timing."""
+    slots, time = [], PERIOD
+    for band in range(4):
+        strobe = time + PERIOD * (trim.RESET_PERIODS + WINDOWS[band])
+        slots.append((band, time, strobe))
+        time = strobe
+    return slots
+
+
+def replica_charges(session, env, codes):
+    """Replica voltage at the strobe of one trial a band, each band at its
+    code, with the logic's reset, charge and comparator enable."""
+    import os
+
+    slots = charge_slots()
+    sources = trim.control_sources(slots, env["vdd"])
+    for band, code in enumerate(codes):
+        for bit in range(BITS):
+            sources[f"d{band}_{bit}"] = env["vdd"] if code >> bit & 1 else 0.0
+    path = os.path.join(env["work"], "model_replica.sp")
+    deck.write(path, env["root"], env["header"], env["netlist"], env["vdd"], env["temp"], sources)
+    session.command(f"source {path}")
+    stop = slots[-1][2] + PERIOD / 4
+    session.command(f"tran {PERIOD / 32:.4e} {stop:.6e} 0 {PERIOD / 8:.4e}")
+    time = np.real(session.vector("time"))
+    if time[-1] < stop * 0.999:
+        raise CharacterisationError(f"replica transient stopped at {time[-1]:.4e} s")
+    vrep = np.real(session.vector("v(xdut.vrep)"))
+    return [{"code": code, "seconds": WINDOWS[band] * PERIOD,
+             "volts": float(np.interp(strobe, time, vrep))}
+            for (band, _, strobe), code in zip(slots, codes)]
 
 
 def block_parameters(bank, env):

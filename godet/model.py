@@ -176,6 +176,7 @@ class Band:
         self.half = block["half"]
         self.multiplier = {int(weight): values for weight, values in block["multiplier"].items()}
         self.comparator_capacitance = block["comparator_capacitance"]
+        self.charge = block.get("replica_charge")
         self.vptat = vptat
 
     def table(self, key):
@@ -207,12 +208,33 @@ class Band:
     def multiplier_input(self):
         return self.multiplier[max(self.multiplier)]["input_capacitance"]
 
-    def replica(self, offset=0.0):
+    def netlist_replica_capacitance(self):
+        """Crep, its wires, the select line of the four bands and the enabled
+        comparator's input, from the netlist and the operating point."""
         point = self.points[0]
-        capacitance = (point["replica_capacitance"] + 4 * point["select_line"]
-                       + self.comparator_capacitance)
-        return Replica(self.replica_current, self.half, capacitance, self.vptat + offset,
-                       WINDOWS[self.index])
+        return (point["replica_capacitance"] + 4 * point["select_line"]
+                + self.comparator_capacitance)
+
+    def replica_capacitance(self):
+        """Charge over voltage of one simulated trial. It holds what the
+        netlist sum leaves out: charge lost while the replica node and the
+        summing node settle at the start of the window, and the switches'
+        charge."""
+        charge = self.charge
+        if charge is None:
+            raise ValueError(f"band {self.index} has no simulated replica charge")
+        current = self.replica_current[charge["code"]] - self.half
+        return current * charge["seconds"] / charge["volts"]
+
+    def replica(self, offset=0.0, capacitance=None):
+        capacitance = capacitance or self.replica_capacitance()
+        return Replica(self.replica_current, self.half, capacitance,
+                       self.vptat + offset, WINDOWS[self.index])
+
+    def netlist_code(self):
+        """The search against the netlist's capacitance, before any charge
+        is simulated."""
+        return self.replica(capacitance=self.netlist_replica_capacitance()).search()
 
     def trimmed_code(self, offset=0.0):
         return self.replica(offset).search()

@@ -9,12 +9,33 @@ import sys
 import numpy as np
 
 from godet import characterise, deck, trim
-from godet.model import BANDS, Bank
+from godet.model import BANDS, Band, Bank
 from godet.trim import LABELS, error_pct
 
 PARAMETERS = "model_parameters.json"
 GAIN_BAND  = 2
 GAIN_CODE  = 16
+
+
+def characterised(bank, env):
+    """Block data of the corner with the replica's charge, and the codes of
+    the model's own trim. The circuit left loaded is the bank of the charge
+    run, with its codes on static sources."""
+    parameters = characterise.block_parameters(bank, env)
+
+    # The replica's charge is simulated at the codes that the netlist's
+    # capacitance picks, which lie within a few codes of the final ones.
+    vptat = parameters["corner"]["vptat"]
+    first = [Band(block, index, vptat).netlist_code()
+             for index, block in enumerate(parameters["bands"])]
+    charges = characterise.replica_charges(bank.session, env, first)
+    codes = []
+    for index, (block, charge) in enumerate(zip(parameters["bands"], charges)):
+        block["replica_charge"] = charge
+        codes.append(Band(block, index, vptat).trimmed_code())
+    for band, code in enumerate(codes):
+        bank.set_code(band, code)
+    return parameters, codes
 
 
 def simulate(session_factory=None):
@@ -23,14 +44,7 @@ def simulate(session_factory=None):
     env = deck.environment()
     sources = lambda vdd: {f"sel{band}": vdd for band in range(4)}
     bank = trim.open_bank("model", sources, session_factory)
-    parameters = characterise.block_parameters(bank, env)
-    parameters["transimpedance"] = None
-
-    model = Bank(dict(parameters, transimpedance={"freq": [1.0, 2.0], "real": [0, 0],
-                                                  "imag": [0, 0]}))
-    codes = model.codes()
-    for band, code in enumerate(codes):
-        bank.set_code(band, code)
+    parameters, codes = characterised(bank, env)
     characterise.set_weights(bank, 0)
     centres = bank.centres()
 
@@ -52,6 +66,8 @@ def figures(parameters):
         result[f"code_{label}"] = code
         result[f"f0_model_{label}_pct"] = error_pct(centre, BANDS[band])
         result[f"f0_transistors_{label}_pct"] = error_pct(measured, BANDS[band])
+        result[f"replica_pf_{label}"] = model.bands[band].replica_capacitance() * 1e12
+    result["replica_netlist_pf"] = model.bands[0].netlist_replica_capacitance() * 1e12
     result["peak_gain_1k_db"] = peak_gain_db(model)
     return result
 

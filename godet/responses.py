@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from godet import characterise, deck, thd, trim
+from godet import characterise, deck, model_bench, thd, trim
 from godet.model import Bank
 
 PATTERNS = {
@@ -49,13 +49,7 @@ def run(session_factory=None):
     env = deck.environment()
     sources = lambda vdd: {f"sel{band}": vdd for band in range(4)}
     bank = trim.open_bank("responses", sources, session_factory)
-    parameters = characterise.block_parameters(bank, env)
-
-    probe = Bank(dict(parameters, transimpedance={"freq": [1.0, 2.0], "real": [0, 0],
-                                                  "imag": [0, 0]}))
-    codes = probe.codes()
-    for band, code in enumerate(codes):
-        bank.set_code(band, code)
+    parameters, codes = model_bench.characterised(bank, env)
 
     transistors = {}
     for name in SIMULATED:
