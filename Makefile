@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic bank test pytest signoff pending clean \
-        recalibration overdrive vptat_sweep crossings mismatch responses
+        recalibration overdrive vptat_sweep crossings mismatch responses band-plot
 
 all: netlist rtl layout
 
@@ -72,6 +72,12 @@ responses: all
 	signoff sim $(SWEEPS) responses --corner tt | tee build/sweeps/responses.log
 	$(PYTHON) -m godet.plot_responses build/signoff/godet_sweeps.sim.responses/spec/responses/tt \
 	  doc/img/weight_responses.png "Weight patterns at tt, model (solid) and transistors (dashed, extracted band)"
+
+# trimmed band responses at the three corners, from the model bench's transistor runs
+band-plot: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot | tee build/model.log
+	$(PYTHON) -m godet.plot_bands build/signoff/godet.sim.model/spec/model doc/img/band_responses.png \
+	  "C4 outputs at the model's trimmed codes, tt (solid), ss_cold (dashed), ff_hot (dotted), extracted band"
 
 vptat_sweep: all
 	@mkdir -p build/sweeps

@@ -13,6 +13,7 @@ from godet.model import BANDS, Band, Bank
 from godet.trim import LABELS, error_pct
 
 PARAMETERS = "model_parameters.json"
+RESPONSES  = "band_responses.json"
 GAIN_BAND  = 2
 GAIN_CODE  = 16
 
@@ -46,7 +47,12 @@ def simulate(session_factory=None):
     bank = trim.open_bank("model", sources, session_factory)
     parameters, codes = characterised(bank, env)
     characterise.set_weights(bank, 0)
-    centres = bank.centres()
+    freq, responses = bank.responses()
+    centres = [trim.centre_frequency(freq, response) for response in responses]
+    with open(os.path.join(env["work"], RESPONSES), "w") as handle:
+        json.dump({"codes": codes, "freq": freq.tolist(),
+                   "gain_db": [(20 * np.log10(np.abs(response))).tolist()
+                               for response in responses]}, handle)
 
     parameters["transimpedance"] = characterise.transimpedance(bank.session, env)
     parameters["transistors"] = {"codes": codes, "centres": centres}

@@ -88,12 +88,16 @@ class Bank:
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.session.command(f"alter vd{band}_{bit} dc = {level}")
 
-    def centres(self):
+    def responses(self):
+        """Frequencies and each band's C4 output over VIN."""
         self.session.command("ac dec 60 20 40k")
         freq = np.real(self.session.vector("frequency"))
         vin = self.session.vector("v(vin)")
-        return [centre_frequency(freq, self.session.vector(f"v(xdut.vc4_{band})") / vin)
-                for band in range(4)]
+        return freq, [self.session.vector(f"v(xdut.vc4_{band})") / vin for band in range(4)]
+
+    def centres(self):
+        freq, responses = self.responses()
+        return [centre_frequency(freq, response) for response in responses]
 
 
 # ------------------------------------------------------------------------------
