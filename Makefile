@@ -77,7 +77,7 @@ responses: all
 band-plot: all
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot | tee build/model.log
 	$(PYTHON) -m godet.plot_bands build/signoff/godet.sim.model/spec/model doc/img/band_responses.png \
-	  "C4 outputs at the model's trimmed codes, tt (solid), ss_cold (dashed), ff_hot (dotted), extracted band"
+	  "Trimmed C4 outputs: tt solid, ss_cold dashed, ff_hot dotted (extracted band)"
 
 vptat_sweep: all
 	@mkdir -p build/sweeps
