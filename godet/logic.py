@@ -93,7 +93,7 @@ ABORTS = {
     "abort_band2": (11, 3),
 }
 
-OTHER_CASES = ("recalibration", "reset_band1")
+OTHER_CASES = ("recalibration", "reset_band1", "enable_tied_high")
 
 
 def case_names():

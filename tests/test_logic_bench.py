@@ -168,7 +168,7 @@ def test_second_searches_differ_from_the_first():
 
 def test_case_names_are_unique():
     names = logic.case_names()
-    assert len(names) == len(set(names)) == len(logic.CALIBRATIONS) + len(logic.ABORTS) + 2
+    assert len(names) == len(set(names)) == len(logic.CALIBRATIONS) + len(logic.ABORTS) + len(logic.OTHER_CASES)
 
 
 # ------------------------------------------------------------------------------

@@ -70,9 +70,9 @@ class Bench:
         self.stream = open(os.environ[logic.CHECKS_ENV], "a")
 
     @classmethod
-    async def start(cls, dut, case):
+    async def start(cls, dut, case, enabled=0):
         bench = cls(dut, case)
-        dut.EN.value = 0
+        dut.EN.value = enabled
         dut.CMP_OUT.value = 0
         dut.RST_N.value = 0
         Clock(dut.CLK32K, PERIOD_PS, "ps").start(start_high=False)
@@ -86,6 +86,7 @@ class Bench:
         await ClockCycles(dut.CLK32K, 3)
         await FallingEdge(dut.CLK32K)
         dut.RST_N.value = 1
+        bench.released = now()
         await ClockCycles(dut.CLK32K, 2)
         return bench
 
@@ -195,12 +196,13 @@ class Bench:
     # Full search
     # --------------------------------------------------------------------------
 
-    async def calibrate(self, label, replicas):
-        """One search from EN rising, checked against the model."""
+    async def calibrate(self, label, replicas, since=None):
+        """One search from EN rising, or from a time already past at which
+        the logic saw EN high, checked against the model."""
         dut = self.dut
         self.replicas = replicas
         expected = [replica.search() for replica in replicas]
-        start = await self.set_enable(1)
+        start = await self.set_enable(1) if since is None else since
 
         try:
             await with_timeout(RisingEdge(dut.CAL_DONE), DONE_LIMIT_MS, "ms")
@@ -401,4 +403,14 @@ async def reset_band1(dut):
                 f"{len(late)} strobes, TRIM {level(dut.TRIM)}, CAL_DONE {level(dut.CAL_DONE)}")
 
     await bench.calibrate("search after reset", logic.replicas(logic.SECOND))
+    bench.finish()
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def enable_tied_high(dut):
+    # With EN tied high, the reset clears the EN synchroniser, so the logic
+    # sees EN rise once RST_N is released and calibrates at power-up.
+    bench = await Bench.start(dut, "enable_tied_high", enabled=1)
+    bench.replicas = logic.replicas(logic.FIRST)
+    await bench.calibrate("search after RST_N", logic.replicas(logic.FIRST), since=bench.released)
     bench.finish()
