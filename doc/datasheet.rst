@@ -433,10 +433,10 @@ from the model and recorded in "GODET model records".
 testbench runs it in cocotb on Icarus against the model's replica. At each
 strobe the bench reads the band from SEL, the code from TRIM and the charge
 time that REP_CHG actually gave, and answers with the model's comparator
-decision. Twelve cases cover seven calibrations with band currents drawn
+decision. Thirteen cases cover seven calibrations with band currents drawn
 across and beyond the trim range (codes 0 and 31 included), EN falling during
-the wait, in band 0 and in band 2, a recalibration at a new temperature and
-RST_N asserted in mid-search. A reset test in Icarus counts unknown output
+the wait, in band 0 and in band 2, a recalibration at a new temperature,
+RST_N asserted in mid-search, and EN held high through the reset. A reset test in Icarus counts unknown output
 bits in reset and after it. The stock OpenROAD flow places and routes the
 logic with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners
 and a 5% derate. The kit has no Liberty at 1.62 or 1.98 V, so these are the
@@ -449,7 +449,7 @@ nearest supplies it holds. The results are given in the table below.
    * - Check
      - Figure
      - Limit
-   * - Failed checks of the cocotb bench (210 checks)
+   * - Failed checks of the cocotb bench (221 checks)
      - 0
      - 0
    * - Unknown output bits after reset

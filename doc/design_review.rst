@@ -319,3 +319,82 @@ in ``signoff/pending``.
      - Every tail built from whole W 8, L 16 units, with the ratio set by
        unit counts.
      - Operating-point tail ratio printed at the three corners.
+
+6. Review of the model, the calibration logic and its flow
+==========================================================
+
+The model, the logic's own testbench and the flow were checked for the cases
+below, each worked on the built design with the figures of the run named in
+its cover. None changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - A model that takes its corners from the band's own .ac agrees with
+       the transistors by construction and cannot show a modelling error.
+     - serious
+     - The model takes only operating points (DAC currents, pair and
+       feedback transconductances, mirror gm and gate charge, multiplier
+       gm), the extracted netlist's MIM units and wires, and one replica
+       charge a band. The band's .ac is simulated after the model's codes
+       are chosen and is only compared.
+     - Bench model (model_f0 rows at every corner, 0.9 to 1.8%);
+       tests/test_model.py checks the stage equations against the
+       capacitor divider, the C1/gf slope and the corner product.
+   * - M2
+     - The replica's capacitance summed from the netlist (2.87 pF at tt)
+       leaves out about 4.6% of what the charge sees, so the model's own
+       search ended 2 to 3 codes below the transistor trim (codes 19, 17,
+       14, 12 against 21, 19, 17, 15 at tt).
+     - moderate
+     - One simulated charge of each band's replica, at the trial timing and
+       with the comparator enabled, gives the effective capacitance
+       (3.00 pF at tt, equal across the four windows within 0.2%).
+     - Bench model prints the model's codes and both capacitances; its
+       codes now equal the trim bench's within one at every corner.
+   * - M3
+     - Weight patterns that cancel (a band with negative neighbours) turn a
+       small model error into a large one in decibels on the skirts.
+     - minor
+     - None needed. The narrowed pattern differs by at most 1.18 dB from
+       50 Hz to 10 kHz and the notch by 0.63 dB.
+     - ``make responses`` (whole bank on transistors at tt beside the
+       model, datasheet section 6).
+   * - L1
+     - An EN abort that restored the partial codes would pass a case that
+       aborts during the bias wait, because no code has moved yet.
+     - serious
+     - Aborts in band 0 and in band 2 after a first calibration, each
+       checking the codes and CAL_DONE held before the search.
+     - Bench logic, cases abort_band0 and abort_band2 (a scratch abort fault
+       gave 4 failed checks).
+   * - L2
+     - A recalibration that kept CAL_DONE high or reused the first codes
+       would pass a bench that checks only the final codes of one search.
+     - serious
+     - The recalibration case changes the band parameters (70 C) between the
+       two searches and checks CAL_DONE low during the second.
+     - Bench logic, case recalibration; ``make recalibration`` on transistors
+       (GODET sweeps, section 5).
+   * - L3
+     - RST_N also clears the EN synchroniser, so with EN tied high the logic
+       starts a search once RST_N is released. No case held EN high through
+       the reset.
+     - moderate
+     - Kept as the intended power-up behaviour and stated in the datasheet
+       (section 5).
+     - Bench logic, case enable_tied_high.
+   * - F1
+     - The kit holds no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, and at
+       1.60 V most cells are slower at -40 C than at 100 C.
+     - minor
+     - The flow times ss_n40C_1v60 for setup and ff_n40C_1v95 for hold, the
+       slower and the faster of the kit's files at the nearest supplies.
+     - Bench flow (setup 14255.8 ns, hold 0.154 ns, no route violation).

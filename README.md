@@ -62,13 +62,26 @@ without mismatch are the trim bench's own, from its log in the same run.
 | smallest pfet tail VSD (V) | band | at least 0.15 | extracted | 0.67 | 0.38 | 1.01 |
 | input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | extracted | 149 |  |  |
 | centre drift 0 to 70 C (%), stretch | drift | at most 6 | extracted | 9.7 | 8.7 | 11.4 |
+| model against transistors, 250 Hz centre (%) | model | -5 to 5 | model, extracted | +1.46 | +1.79 | +1.65 |
+| model against transistors, 500 Hz centre (%) | model | -5 to 5 | model, extracted | +1.28 | +1.64 | +1.53 |
+| model against transistors, 1 kHz centre (%) | model | -5 to 5 | model, extracted | +1.05 | +1.41 | +1.36 |
+| model against transistors, 2 kHz centre (%) | model | -5 to 5 | model, extracted | +0.93 | +1.21 | +1.18 |
+| failed checks of the logic's cocotb bench | logic | 0 | RTL against the model | 0 | | |
+| unknown outputs after reset | logic | 0 | RTL | 0 | | |
+| worst setup slack, slow Liberty corner (ns) | flow | at least 0 | routed | 14255.8 | | |
+| worst hold slack, fast Liberty corner (ns) | flow | at least 0 | routed | 0.154 | | |
+| detailed-route violations | flow | 0 | routed | 0 | | |
 | centre after trim, 250 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -1.7 to +7.4 (sigma 1.9) | | |
 | centre after trim, 500 Hz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.7 to +6.2 (sigma 1.8) | | |
 | centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
 | centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.5) | | |
 
-The model, the cocotb bench of the logic and its OpenROAD flow are not built
-yet, so their rows have no figure.
+The model rows come from `signoff sim signoff/godet.toml model` on commit
+37a57d0, and the logic and flow rows from `signoff sim` of benches logic and
+flow on commit 0ac0b90, since that CI run predates them. The logic and flow
+rows take no analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
+electrical characteristics, the calibration, the weight responses and the
+model.
 
 The plot below shows VOUT and CAL_DONE of the bank bench at tt (`make bank`
 on commit ba50aac, extracted band). The 250 Hz output settles within a few
@@ -93,6 +106,7 @@ digits (design notes 4.7).
 | `make recalibration` | 811389e | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 17, 15), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.60% of its level (met) |
 | `make overdrive` | 534bf3b (ss_cold), 811389e (ff_hot) | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.20 ms at ss_cold (missed, cause in design notes 5.6) and 0.99 ms at ff_hot (met) against 1 ms |
 | `make vptat_sweep` | 6c8ac53 | comparator threshold alone in half-LSB steps across two LSB at ss_cold and ff_hot, reference at nominal VPTAT | codes rise by one at most per step and never fall, error spans 1.71 and 1.37% (all three rows met) |
+| `make responses` | 0bdb0f9 | four weight patterns in the model, two of them on the whole bank at tt | largest difference 1.18 dB (narrowed band) and 0.63 dB (notch) from 50 Hz to 10 kHz (datasheet, section 6) |
 | `make crossings` | 811389e | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed) |
 
 ### 1.3 Drawn band
@@ -139,8 +153,11 @@ make test    # netlists, logic and layout from source, pytest, signoff run, then
 `make bank` writes `doc/img/bank_tt.png` (VOUT and CAL_DONE). CI runs
 `.ci/run`, which installs the Python packages and calls `make test`. The
 sweeps of section 1.2 are `make mismatch`, `make recalibration`,
-`make overdrive`, `make vptat_sweep` and `make crossings`; each writes its
-log to `build/sweeps/`.
+`make overdrive`, `make vptat_sweep`, `make crossings` and `make responses`;
+each writes its log to `build/sweeps/`. `make logic` runs the logic's cocotb
+bench and reset test, `make flow` the OpenROAD flow of the logic, and
+`make band-plot` the model bench at the three corners with the band plot of
+the datasheet.
 
 ## 4. Sign-off
 
@@ -193,9 +210,10 @@ schematic.
 | spice/ | the band (C4, trim DAC, replica) above the leaf cells, and the analog top |
 | layout/ | Magic script of the drawn band, finger merging, extraction settings, layout picture |
 | rtl/ | calibration sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks of the benches; c4_ac.sp (one band's response at a fixed code) and cal_dev.sp (the logic's d_cosim link against the comparator and one replica) are development decks run by hand |
-| godet/ | trim search, bench drivers and measurement code |
+| flow/ | OpenROAD flow script of the logic, its constraints and report reading |
+| benches/ | ngspice decks of the benches, and in benches/logic/ the logic's cocotb bench and reset test; c4_ac.sp (one band's response at a fixed code) and cal_dev.sp (the logic's d_cosim link against the comparator and one replica) are development decks run by hand |
+| godet/ | trim search, bank model, bench drivers and measurement code |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | sweeps/ | configuration of the sweeps too long for CI |
-| doc/ | design review, design notes, sweep records, bench run times |
+| doc/ | datasheet, design review, design notes, sweep records, bench run times |
 | tests/ | pytest tests, planted faults, test cases |
