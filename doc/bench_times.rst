@@ -67,6 +67,19 @@ about 43 minutes with nothing beside it.
      - 1378
      - static trim beside an 18 ms transient of the bank with the logic and a
        6.5 ms supply run
+   * - model
+     - 190
+     - operating points of the bank at seven codes, one replica charge a
+       band, .ac of the bands and of the summing path (``signoff sim`` at tt
+       alone, commit 37a57d0)
+   * - logic
+     - 3
+     - thirteen cocotb cases and the reset test in Icarus, no corner
+       (``signoff sim`` alone, commit 0ac0b90)
+   * - flow
+     - 196
+     - the stock OpenROAD flow of the logic, synthesis to detailed route, no
+       corner (``signoff sim`` alone, commit f1cc5d4)
    * - trim_drawn
      - 342 to 607
      - the trim bench on the drawn band alone, 20 mismatch samples at tt

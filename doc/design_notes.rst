@@ -617,3 +617,24 @@ cascode, TIA and comparator sinks down by 5.3 mV, and every bias on that line
 dips until the line recovers. The glitch is far outside the audio band and
 is left as it is.
 
+
+7. Bank model
+=============
+
+7.1 Replica capacitance of the model
+------------------------------------
+The model's first trim searched against the replica capacitance summed from
+the netlist: the five MIM units, the wires on the replica node, the select
+line of the four bands and the comparator's input gate. With the gate charge
+read at an operating point where the comparator was disabled (17 fF), the
+model ended at codes 18, 16, 14 and 12 at tt, three to four below the trim
+bench. The logic enables the comparator for the whole search, so its input
+pair then holds a channel, and the gate charge read with the comparator
+enabled (63 fF) moved bands 0 and 1 up by one code but left bands 2 and 3
+three codes low. The sum (2.87 pF at tt) still missed about 4.6% of what a
+charge sees, and this share is the same for the four windows within 0.2%, so
+it is capacitance and not a delay at the start of the charge. Its node was
+not traced. The model now takes each band's replica capacitance from one
+simulated charge at the trial timing, with the comparator enabled (3.00 pF at
+tt, 3.33 pF at ss_cold, 2.69 pF at ff_hot). Its codes then equal the trim
+bench's within one at every corner (bench model, commit 37a57d0).
