@@ -163,8 +163,8 @@ build/extracted/godet_band_merged.spice: build/layout/godet_band.gds build/band/
 
 layout-png: doc/img/godet_band_layout.png
 
-doc/img/godet_band_layout.png: layout/godet_band_png.py build/layout/godet_band.gds
-	klayout -zz -r $< -rd gds=build/layout/godet_band.gds -rd png=$@
+doc/img/godet_band_layout.png: layout/layout_png.py build/layout/godet_band.gds
+	klayout -zz -r $< -rd gds=build/layout/godet_band.gds -rd png=$@ -rd size=900x1400
 
 # ------------------------------------------------------------------------------
 # Calibration logic, placed and routed
@@ -182,5 +182,7 @@ $(FLOW_GDS): rtl/godet_cal.sv $(wildcard flow/*)
 
 flow-png: doc/img/godet_cal_routed.png
 
-doc/img/godet_cal_routed.png: flow/godet_cal_png.py $(FLOW_GDS)
-	klayout -zz -r $< -rd gds=$(FLOW_GDS) -rd png=$@
+# metal 1 to 5 and the block outline
+doc/img/godet_cal_routed.png: layout/layout_png.py $(FLOW_GDS)
+	klayout -zz -r $< -rd gds=$(FLOW_GDS) -rd png=$@ -rd size=800x800 \
+	  -rd layers=68/20,69/20,70/20,71/20,72/20,235/4

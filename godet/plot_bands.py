@@ -6,13 +6,10 @@ import json
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from godet.model_bench import RESPONSES  # noqa: E402
-from godet.trim import BANDS  # noqa: E402
+from godet import plotting
+from godet.model_bench import RESPONSES
+from godet.plotting import plt
+from godet.trim import BANDS
 
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 
@@ -29,16 +26,8 @@ def plot(folder, output, title):
                           linewidth=1.0, label=label)
     for corner, style in STYLES.items():
         axis.plot([], [], color="black", linestyle=style, linewidth=1.0, label=corner)
-    axis.set_xlim(30, 20e3)
-    axis.set_ylim(-15, 10)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("C4 output / VIN (dB)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower center", ncol=4)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    figure.savefig(output, dpi=100)
+    plotting.finish_frequency_axes(axis, title, "C4 output / VIN (dB)", (-15, 10), 4)
+    plotting.save(figure, output)
 
 
 if __name__ == "__main__":

@@ -6,12 +6,9 @@ import json
 import os
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from godet.responses import RESULTS  # noqa: E402
+from godet import plotting
+from godet.plotting import plt
+from godet.responses import RESULTS
 
 
 def plot(folder, output, title):
@@ -26,16 +23,8 @@ def plot(folder, output, title):
         if name in results["transistors"]:
             axis.semilogx(freq, results["transistors"][name], color=color, linestyle="--",
                           linewidth=1.0, label=f"{name}, transistors")
-    axis.set_xlim(30, 20e3)
-    axis.set_ylim(-20, 25)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VOUT / VIN (dB)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower center", ncol=2)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    figure.savefig(output, dpi=100)
+    plotting.finish_frequency_axes(axis, title, "VOUT / VIN (dB)", (-20, 25), 2)
+    plotting.save(figure, output)
 
 
 if __name__ == "__main__":
