@@ -226,3 +226,27 @@ def test_largest_difference_refuses_an_empty_band_and_a_bad_value():
         responses.largest_difference_db([1.0, 2.0], [0.0, 0.0], [0.0, 0.0])
     with pytest.raises(ValueError):
         responses.largest_difference_db([100.0, 1000.0], [0.0, float("nan")], [0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Trimmed-centre table of a sign-off run
+# ------------------------------------------------------------------------------
+
+def test_centres_split_corners_from_samples():
+    from godet import plot_centres
+
+    corners, samples = plot_centres.read_centres(os.path.join(CASES, "centres_values.csv"))
+    assert corners["250"] == {"tt": 3.0, "ss_cold": -3.4, "ff_hot": 6.0}
+    assert corners["2k"]["ss_cold"] == -7.7
+    assert sorted(samples["250"]) == [1.5, 7.4]
+    assert samples["2k"] == [-3.6, 2.5]
+
+
+def test_centres_refuse_a_table_without_samples(tmp_path):
+    from godet import plot_centres
+
+    text = open(os.path.join(CASES, "centres_values.csv")).read()
+    table = tmp_path / "values.csv"
+    table.write_text("\n".join(line for line in text.splitlines() if "sample" not in line))
+    with pytest.raises(ValueError):
+        plot_centres.read_centres(str(table))
