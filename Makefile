@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic bank test pytest signoff pending clean \
-        recalibration overdrive vptat_sweep crossings mismatch
+        recalibration overdrive vptat_sweep crossings mismatch model_thd model_spread
 
 all: netlist rtl layout
 
@@ -76,6 +76,40 @@ crossings: all
 	set -o pipefail; ( status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(SWEEPS) $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; exit $$status ) | tee build/sweeps/crossings.log
+
+# ------------------------------------------------------------------------------
+# Model records outside CI, recorded in doc/model_records.rst
+# ------------------------------------------------------------------------------
+
+MODEL_RUN    := build/signoff/godet.sim.model/spec/model
+MODEL_INPUTS := godet/characterise.py godet/model_bench.py $(CONFIG) \
+                build/extracted/godet_band_merged.spice $(NETLISTS)
+MODEL_TT     := build/model/tt/model_parameters.json
+MODEL_CPU    ?= 0
+
+$(MODEL_TT): $(MODEL_INPUTS)
+	@mkdir -p $(@D)
+	set -o pipefail; signoff sim $(CONFIG) model --corner tt | tee build/model/tt.log
+	cp $(MODEL_RUN)/tt/model_parameters.json $@
+
+# signoff runs as many samples at once as it has CPUs, so taskset holds it to
+# one, and the run takes about an hour
+build/model/samples/done: $(MODEL_TT)
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	set -o pipefail; nice -n 10 taskset -c $(MODEL_CPU) \
+	  signoff sim $(CONFIG) model --corner tt --samples 20 | tee build/model/samples.log
+	for folder in $(MODEL_RUN)/tt_sample_*; do \
+	  cp $$folder/model_parameters.json $(@D)/sample_$${folder##*_}.json || exit 1; \
+	done
+	touch $@
+
+model_thd: $(MODEL_TT)
+	set -o pipefail; $(PYTHON) -m godet.model_thd $< | tee build/model/thd.log
+
+model_spread: $(MODEL_TT) build/model/samples/done
+	set -o pipefail; $(PYTHON) -m godet.model_spread $(MODEL_TT) build/model/samples \
+	  | tee build/model/spread.log
 
 # ------------------------------------------------------------------------------
 # Main job and tests

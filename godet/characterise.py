@@ -204,12 +204,14 @@ def band_point(probe, band, roles, devices, mims, wires):
 
 
 def multiplier_point(probe, band):
-    """Transconductance per device of the multiplier pair, and the gate
-    charge that its signal input puts on the C4 output."""
+    """Transconductance per device of the multiplier pair, its tail current,
+    and the gate charge that its signal input puts on the C4 output."""
     path = f"xdut.xmult{band}.xmp1"
+    other = f"xdut.xmult{band}.xmp2"
     model = "sky130_fd_pr__pfet_01v8_lvt"
     values = split_gate(device_caps(probe, path, model))
     return {"gm": abs(probe.device(path, model, "gm")),
+            "tail": abs(probe.device(path, model, "id")) + abs(probe.device(other, model, "id")),
             "input_capacitance": 0.5 * (values["source"] + values["cgb"]) + values["drain"]}
 
 

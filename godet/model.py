@@ -2,6 +2,9 @@
 # model.py -- behavioural model of the four-band bank
 # ==============================================================================
 
+import dataclasses
+import json
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -262,3 +265,212 @@ class Bank:
         for band, weight, code in zip(self.bands, weights, codes):
             total = total - band.stage(code).response(freq) * band.weight_gm(weight)
         return total * -self.transimpedance(freq)
+
+
+# ==============================================================================
+# Large-signal stage, parameters file and mismatch terms
+# ==============================================================================
+
+class ParameterError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parameters file
+# ------------------------------------------------------------------------------
+
+def read_bank(path):
+    return Bank(read_parameters(path))
+
+
+def read_parameters(path):
+    """A model bench's parameters file. Every band's stage, replica and
+    multiplier is built once here, so that a missing or garbled entry fails
+    on reading and not halfway through a study."""
+    try:
+        with open(path) as handle:
+            parameters = json.load(handle)
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise ParameterError(f"{path} is not JSON: {error}") from error
+    try:
+        bank = Bank(parameters)
+        if len(bank.bands) != len(BANDS):
+            raise ValueError(f"{len(bank.bands)} bands, not {len(BANDS)}")
+        for band in bank.bands:
+            for point in band.points:
+                if not all(math.isfinite(value) and value >= 0 for value in point.values()):
+                    raise ValueError(f"band {band.index} at code {point['code']}: {point}")
+            for code in (0, CODES - 1):
+                values = dataclasses.astuple(band.stage(code))
+                if not all(math.isfinite(value) and value >= 0 for value in values):
+                    raise ValueError(f"band {band.index} stage at code {code}: {values}")
+            band.replica()
+            for weight, values in band.multiplier.items():
+                if not all(values[key] > 0 for key in ("gm", "tail", "input_capacitance")):
+                    raise ValueError(f"band {band.index} multiplier at weight {weight}")
+        if not np.all(np.isfinite(bank.tia)) or bank.tia_freq.size < 2:
+            raise ValueError("transimpedance")
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise ParameterError(f"{path}: {type(error).__name__}: {error}") from error
+    return parameters
+
+
+# ------------------------------------------------------------------------------
+# Large-signal C4 stage and multiplier
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LargeSignal:
+    """The stage's two node equations with the pairs' tanh laws. X and VOUT
+    are taken from their operating point, and each mirror passes its diode's
+    share of the tanh through the mirror's pole."""
+
+    stage: Stage
+    tail: float                 # OTA tail (A)
+    feedback: float             # feedback pair tail IT (A)
+    thermal: float              # UT (V)
+    multiplier_tail: float      # |weight| x unit (A)
+    multiplier_gm: float        # signed, per device (S)
+
+    @classmethod
+    def of_band(cls, bank, index, weight, code=None):
+        band = bank.bands[index]
+        code = band.trimmed_code() if code is None else code
+        return cls(stage=band.stage(code), tail=band.tail[code],
+                   feedback=band.feedback_tail[code], thermal=thermal_voltage(bank.temp),
+                   multiplier_tail=multiplier_tail(band, weight),
+                   multiplier_gm=band.weight_gm(weight))
+
+    def kappas(self):
+        """kappa = gm UT / (I / 2) of the OTA pair, the feedback pair and the
+        multiplier pair."""
+        pair = self.stage.gm * self.thermal / (self.tail / 2)
+        feedback = self.stage.gf * self.thermal / (self.feedback / 2)
+        multiplier = (abs(self.multiplier_gm) * self.thermal / (self.multiplier_tail / 2)
+                      if self.multiplier_tail > 0 else 0.0)
+        return pair, feedback, multiplier
+
+    def multiplier_current(self, vout):
+        _, _, kappa = self.kappas()
+        return (np.sign(self.multiplier_gm) * self.multiplier_tail
+                * np.tanh(kappa * vout / (2 * self.thermal)))
+
+    def derivative(self, state, slope):
+        """d/dt of (X, VOUT, load mirror, feedback mirror) with the input's
+        slope dVIN/dt."""
+        stage = self.stage
+        pair, feedback, _ = self.kappas()
+        x, vout, load, mirror = state
+        ota = np.tanh(-pair * x / (2 * self.thermal))
+        sense = np.tanh(feedback * (vout - x) / (2 * self.thermal))
+        into_x = stage.c1 * slope + self.feedback / 2 * (sense + stage.mirror_gain * mirror)
+        into_out = self.tail / 2 * (ota + stage.load_gain * load) - stage.go * vout
+        total = stage.c1 + stage.c2 + stage.cx
+        det = total * (stage.c2 + stage.co) - stage.c2 ** 2
+        dx = ((stage.c2 + stage.co) * into_x + stage.c2 * into_out) / det
+        dout = (stage.c2 * into_x + total * into_out) / det
+        return np.array([dx, dout, stage.load_pole * (ota - load),
+                         stage.mirror_pole * (sense - mirror)])
+
+    def jacobian(self):
+        """The derivative's matrix at rest, by central differences."""
+        step = 1e-7
+        columns = []
+        for index in range(4):
+            delta = np.zeros(4)
+            delta[index] = step
+            columns.append((self.derivative(delta, 0.0) - self.derivative(-delta, 0.0))
+                           / (2 * step))
+        return np.column_stack(columns)
+
+    def run(self, amplitudes, freq, periods, steps):
+        """Fourth-order Runge-Kutta from rest with a fixed step, VIN = A sin(2 pi f t)
+        for each amplitude at once. Returns time, VIN, VOUT and the multiplier's
+        current, one row an amplitude."""
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        step = 1.0 / (freq * steps)
+
+        # RK4 is stable to |lambda h| of about 2.8 on the real axis
+        fastest = np.max(np.abs(np.linalg.eigvals(self.jacobian())))
+        if fastest * step > 0.5:
+            raise ValueError(f"step {step:.3g} s against a pole at {fastest:.3g} rad/s")
+
+        omega = 2 * np.pi * freq
+        count = periods * steps
+        time = np.arange(count + 1) * step
+        state = np.zeros((4, amplitudes.size))
+        record = np.zeros((count + 1, 2, amplitudes.size))
+        for index in range(count):
+            now = time[index]
+            slope = lambda t: amplitudes * omega * np.cos(omega * t)
+            k1 = self.derivative(state, slope(now))
+            k2 = self.derivative(state + step / 2 * k1, slope(now + step / 2))
+            k3 = self.derivative(state + step / 2 * k2, slope(now + step / 2))
+            k4 = self.derivative(state + step * k3, slope(now + step))
+            state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            record[index + 1] = state[:2]
+        vin = amplitudes[:, None] * np.sin(omega * time)[None, :]
+        vout = record[:, 1, :].T
+        return time, vin, vout, self.multiplier_current(vout)
+
+
+def multiplier_tail(band, weight):
+    """Multiplier tail at a weight's magnitude, linear between the magnitudes
+    simulated."""
+    magnitude = abs(int(weight))
+    if magnitude == 0:
+        return 0.0
+    known = sorted(band.multiplier)
+    units = [band.multiplier[value]["tail"] / value for value in known]
+    return float(magnitude * np.interp(magnitude, known, units))
+
+
+# ------------------------------------------------------------------------------
+# Mismatch terms of a band
+# ------------------------------------------------------------------------------
+
+TERMS = ("dac", "replica", "feedback", "pair_kappa", "feedback_kappa", "load_gain",
+         "mirror_gain", "replica_capacitance")
+
+
+def band_terms(band, code):
+    """The quantities that move a trimmed centre, at one code: the DAC's
+    current, replica and IT against the tail, each pair's gm per current,
+    both mirror gains and the replica's capacitance."""
+    stage = band.stage(code)
+    tail = band.tail[code]
+    feedback = band.feedback_tail[code]
+    return {"dac": tail,
+            "replica": band.replica_current[code] / tail,
+            "feedback": feedback / tail,
+            "pair_kappa": stage.gm / tail,
+            "feedback_kappa": stage.gf / feedback,
+            "load_gain": stage.load_gain,
+            "mirror_gain": stage.mirror_gain,
+            "replica_capacitance": band.replica().capacitance}
+
+
+def scaled_trim(band, scales, offset=0.0):
+    """(code, centre) of a band whose terms are scaled (term: factor). The
+    DAC's factor moves the tail, IT and replica together, so the trim takes
+    it out but for the code step."""
+    unknown = set(scales) - set(TERMS)
+    if unknown:
+        raise ValueError(f"unknown terms {sorted(unknown)}")
+    factor = lambda term: scales.get(term, 1.0)
+    nominal = band.replica(offset)
+    replica = factor("dac") * factor("replica")
+    replica = Replica(tuple(current * replica for current in nominal.current),
+                      nominal.half * replica,
+                      nominal.capacitance * factor("replica_capacitance"),
+                      nominal.threshold, nominal.window)
+    code = replica.search()
+    stage = band.stage(code, tail_scale=factor("dac"),
+                       feedback_scale=factor("dac") * factor("feedback"))
+    stage = dataclasses.replace(stage, gm=stage.gm * factor("pair_kappa"),
+                                gf=stage.gf * factor("feedback_kappa"),
+                                load_gain=stage.load_gain * factor("load_gain"),
+                                mirror_gain=stage.mirror_gain * factor("mirror_gain"))
+    return code, stage.centre()

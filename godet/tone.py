@@ -124,6 +124,20 @@ def thd_dbc(time, value, freq, t0, t1):
     return 10 * math.log10(power) - 20 * math.log10(fundamental)
 
 
+def harmonic_dbc(time, value, freq, order, t0, t1):
+    """One harmonic against the fundamental, dBc."""
+    if int(order) != order or order < 2:
+        raise ToneError(f"harmonic order {order} must be a whole number from 2")
+    grid, samples = _uniform(time, value, freq, t0, t1)
+    fundamental = abs(_component(grid, samples, freq))
+    if fundamental <= 0:
+        raise ToneError("no fundamental in the record")
+    level = abs(_component(grid, samples, order * freq))
+    if level <= 0:
+        return -math.inf
+    return 20 * math.log10(level / fundamental)
+
+
 # ------------------------------------------------------------------------------
 # Bandpass centre from one phase
 # ------------------------------------------------------------------------------
