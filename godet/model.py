@@ -392,19 +392,20 @@ class LargeSignal:
         amplitudes = np.asarray(amplitudes, dtype=float)
         step = 1.0 / (freq * steps)
 
-        # RK4 is stable to |lambda h| of about 2.8 on the real axis
+        # |lambda h| is held to 0.5, well inside the stable region of RK4
+        # (about 2.8), so that the fastest pole is resolved and not just damped
         fastest = np.max(np.abs(np.linalg.eigvals(self.jacobian())))
         if fastest * step > 0.5:
             raise ValueError(f"step {step:.3g} s against a pole at {fastest:.3g} rad/s")
 
         omega = 2 * np.pi * freq
+        slope = lambda t: amplitudes * omega * np.cos(omega * t)
         count = periods * steps
         time = np.arange(count + 1) * step
         state = np.zeros((4, amplitudes.size))
         record = np.zeros((count + 1, 2, amplitudes.size))
         for index in range(count):
             now = time[index]
-            slope = lambda t: amplitudes * omega * np.cos(omega * t)
             k1 = self.derivative(state, slope(now))
             k2 = self.derivative(state + step / 2 * k1, slope(now + step / 2))
             k3 = self.derivative(state + step / 2 * k2, slope(now + step / 2))
@@ -435,21 +436,33 @@ TERMS = ("dac", "replica", "feedback", "pair_kappa", "feedback_kappa", "load_gai
          "mirror_gain", "replica_capacitance")
 
 
-def band_terms(band, code):
-    """The quantities that move a trimmed centre, at one code: the DAC's
-    current, replica and IT against the tail, each pair's gm per current,
-    both mirror gains and the replica's capacitance."""
-    stage = band.stage(code)
-    tail = band.tail[code]
-    feedback = band.feedback_tail[code]
-    return {"dac": tail,
-            "replica": band.replica_current[code] / tail,
-            "feedback": feedback / tail,
-            "pair_kappa": stage.gm / tail,
-            "feedback_kappa": stage.gf / feedback,
-            "load_gain": stage.load_gain,
-            "mirror_gain": stage.mirror_gain,
-            "replica_capacitance": band.replica().capacitance}
+def load_split(load_gain):
+    """Share of the OTA tail in the pair device whose gm the stage holds,
+    over one half. The load mirror's gain sets it, since the output device
+    must carry what the pair device does."""
+    return 2 * load_gain / (1 + load_gain)
+
+
+def mismatch_terms(reference, band, code):
+    """Factors of a band's terms over a reference band's at one code: the
+    DAC's current, replica and IT against the tail, both pairs' kappa, both
+    mirror gains and the replica's capacitance. Kappas and mirror gains are
+    compared at the band's own currents, because the stage already follows
+    the currents, and the OTA pair's kappa leaves out the load's split."""
+    dac = band.tail[code] / reference.tail[code]
+    ratio = lambda item, key: getattr(item, key)[code] / item.tail[code]
+    feedback = ratio(band, "feedback_tail") / ratio(reference, "feedback_tail")
+    own = band.stage(code)
+    same = reference.stage(code, tail_scale=dac, feedback_scale=dac * feedback)
+    kappa = lambda stage: stage.gm / load_split(stage.load_gain)
+    return {"dac": dac,
+            "replica": ratio(band, "replica_current") / ratio(reference, "replica_current"),
+            "feedback": feedback,
+            "pair_kappa": kappa(own) / kappa(same),
+            "feedback_kappa": own.gf / same.gf,
+            "load_gain": own.load_gain / same.load_gain,
+            "mirror_gain": own.mirror_gain / same.mirror_gain,
+            "replica_capacitance": band.replica().capacitance / reference.replica().capacitance}
 
 
 def scaled_trim(band, scales, offset=0.0):
@@ -469,8 +482,10 @@ def scaled_trim(band, scales, offset=0.0):
     code = replica.search()
     stage = band.stage(code, tail_scale=factor("dac"),
                        feedback_scale=factor("dac") * factor("feedback"))
-    stage = dataclasses.replace(stage, gm=stage.gm * factor("pair_kappa"),
+    load_gain = stage.load_gain * factor("load_gain")
+    split = load_split(load_gain) / load_split(stage.load_gain)
+    stage = dataclasses.replace(stage, gm=stage.gm * factor("pair_kappa") * split,
                                 gf=stage.gf * factor("feedback_kappa"),
-                                load_gain=stage.load_gain * factor("load_gain"),
+                                load_gain=load_gain,
                                 mirror_gain=stage.mirror_gain * factor("mirror_gain"))
     return code, stage.centre()

@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from godet.model import BANDS, TERMS, Bank, ParameterError, band_terms, read_parameters, scaled_trim
+from godet.model import (BANDS, TERMS, Bank, ParameterError, mismatch_terms, read_parameters,
+                         scaled_trim)
 from godet.trim import LABELS, error_pct, worst
 
 PARAMETERS = "build/model/tt/model_parameters.json"
@@ -40,9 +41,12 @@ def statistics(values):
 
 def sample_paths(folder):
     """Parameters files of a sample run, in sample order."""
-    paths = glob.glob(os.path.join(folder, "sample_*.json"))
-    number = lambda path: int(re.search(r"sample_(\d+)\.json$", path).group(1))
-    paths = sorted((path for path in paths if re.search(r"sample_\d+\.json$", path)), key=number)
+    numbered = {}
+    for path in glob.glob(os.path.join(folder, "sample_*.json")):
+        match = re.search(r"sample_(\d+)\.json$", path)
+        if match:
+            numbered[int(match.group(1))] = path
+    paths = [numbered[number] for number in sorted(numbered)]
     if len(paths) < 2:
         raise ParameterError(f"{folder} holds {len(paths)} sample files, not two or more")
     return paths
@@ -69,14 +73,10 @@ def transistor_errors(parameters):
 
 
 def relative_terms(nominal, bank):
-    """Each band's terms against the nominal band's, at the nominal trimmed
+    """Each band's terms against the nominal band's at the nominal trimmed
     code, as factors."""
-    result = []
-    for reference, band in zip(nominal.bands, bank.bands):
-        code = reference.trimmed_code()
-        ours, theirs = band_terms(reference, code), band_terms(band, code)
-        result.append({term: theirs[term] / ours[term] for term in TERMS})
-    return result
+    return [mismatch_terms(reference, band, reference.trimmed_code())
+            for reference, band in zip(nominal.bands, bank.bands)]
 
 
 def sigmas(factors):
@@ -109,6 +109,9 @@ def draw_factors(spread, count, seed):
 def spread_study(nominal_path, sample_folder, count=DRAWS, seed=SEED):
     nominal = Bank(read_parameters(nominal_path))
     samples = [read_parameters(path) for path in sample_paths(sample_folder)]
+    corner = read_parameters(nominal_path)["corner"]
+    if any(parameters["corner"] != corner for parameters in samples):
+        raise ParameterError("the samples and the nominal run are of different corners")
     banks = [Bank(parameters) for parameters in samples]
 
     factors = [relative_terms(nominal, bank) for bank in banks]

@@ -20,6 +20,7 @@ STEPS      = 1024
 # change between the last two windows that still counts as settled
 GAIN_TOLERANCE_DB    = 0.1
 SETTLED_TOLERANCE_DB = 0.1
+FLOOR_DBC            = -200
 
 
 class ModelThdError(RuntimeError):
@@ -95,6 +96,11 @@ def check_small_signal(small, rows):
 # Table
 # ------------------------------------------------------------------------------
 
+def level(dbc):
+    """A harmonic at the integration's rounding floor prints as below it."""
+    return f"{'<' + str(FLOOR_DBC):>8}" if dbc < FLOOR_DBC else f"{dbc:8.1f}"
+
+
 def table(small, large, rows):
     pair, feedback, multiplier = large.kappas()
     lines = [f"1 kHz band, code {small['code']}, weight +{WEIGHT}, "
@@ -110,7 +116,7 @@ def table(small, large, rows):
     for row in rows:
         lines.append(f"{row['amplitude_mv']:8.0f} {row['c4_mv']:9.2f} {row['c4_gain_db']:8.3f} "
                      f"{row['c4_thd_dbc']:8.1f} {row['output_mv']:9.2f} {row['gain_db']:7.3f} "
-                     f"{row['thd_dbc']:8.1f} {row['hd2_dbc']:8.1f} {row['hd3_dbc']:8.1f}")
+                     f"{row['thd_dbc']:8.1f} {level(row['hd2_dbc'])} {level(row['hd3_dbc'])}")
     return "\n".join(lines)
 
 

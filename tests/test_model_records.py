@@ -209,15 +209,23 @@ def test_replica_against_tail_moves_the_trimmed_centre_down(bank):
         model.scaled_trim(band, {"nokit": 1.0})
 
 
-def test_terms_of_a_scaled_sample_come_back(bank, tmp_path):
+def test_terms_of_a_scaled_sample_come_back(bank):
     sample = parameters()
     for point in sample["bands"][2]["points"]:
         point["mirror_gain"] *= 1.03
         point["feedback"] *= 0.98
+        point["feedback_gm"] *= 0.98
+    for point in sample["bands"][1]["points"]:
+        point["load_gain"] = 1.04
+        point["pair_gm"] *= model.load_split(1.04)
     factors = model_spread.relative_terms(bank, model.Bank(sample))
     assert factors[2]["mirror_gain"] == pytest.approx(1.03)
     assert factors[2]["feedback"] == pytest.approx(0.98)
+    assert factors[2]["feedback_kappa"] == pytest.approx(1.0, abs=1e-6)
     assert factors[1]["mirror_gain"] == pytest.approx(1.0)
+    assert factors[1]["load_gain"] == pytest.approx(1.04)
+    assert factors[1]["pair_kappa"] == pytest.approx(1.0, abs=1e-6)
+    assert factors[3] == pytest.approx({term: 1.0 for term in TERMS})
 
 
 def test_spread_study_of_identical_samples(tmp_path):
@@ -288,5 +296,9 @@ def test_missing_files_fail_both_commands(tmp_path, capsys):
     broken = copy.deepcopy(parameters())
     del broken["transistors"]
     write(folder / "sample_2.json", broken)
+    assert model_spread.main([nominal, str(folder)]) == 1
+    hot = parameters()
+    hot["corner"]["temp"] = 70.0
+    write(folder / "sample_2.json", hot)
     assert model_spread.main([nominal, str(folder)]) == 1
     assert "model_spread" in capsys.readouterr().err
