@@ -24,15 +24,16 @@ SEED       = 1729
 # ------------------------------------------------------------------------------
 
 def statistics(values):
-    """Mean, sigma (n - 1), the three-sigma range about the mean and the
-    worst value, sign kept."""
+    """Mean, sigma (n - 1), the three-sigma range about the mean, the
+    range of the values and the worst value, sign kept."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise ValueError("statistics need two or more finite values")
     mean = float(values.mean())
     sigma = float(values.std(ddof=1))
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma,
-            "high": mean + 3 * sigma, "worst": float(worst(list(values)))}
+            "high": mean + 3 * sigma, "least": float(values.min()),
+            "most": float(values.max()), "worst": float(worst(list(values)))}
 
 
 # ------------------------------------------------------------------------------
@@ -137,7 +138,7 @@ def tables(study, count=DRAWS, seed=SEED):
 
     lines += ["", "trimmed centre against target (%)",
               f"{'band':<6}{'set':<28}{'mean':>8}{'sigma':>8}{'-3 sigma':>10}{'+3 sigma':>10}"
-              f"{'worst':>8}"]
+              f"{'least':>8}{'most':>8}{'worst':>8}"]
     sets = (("drawn", f"model, {count} draws (seed {seed})"),
             ("own", f"model, {study['count']} samples"),
             ("reduced", f"model terms, {study['count']} samples"),
@@ -147,7 +148,8 @@ def tables(study, count=DRAWS, seed=SEED):
         for key, name in sets:
             figures = statistics(study[key][:, band])
             lines.append(f"{'':<6}{name:<28}{figures['mean']:8.2f}{figures['sigma']:8.2f}"
-                         f"{figures['low']:10.2f}{figures['high']:10.2f}{figures['worst']:8.2f}")
+                         f"{figures['low']:10.2f}{figures['high']:10.2f}{figures['least']:8.2f}"
+                         f"{figures['most']:8.2f}{figures['worst']:8.2f}")
 
     residual = study["reduced"] - study["own"]
     lines += ["", "model terms against the samples' own parameters, rms difference (%): "

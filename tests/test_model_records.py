@@ -166,6 +166,7 @@ def test_statistics_known_sigma_and_worst_in_both_orders():
     assert figures["mean"] == pytest.approx(1.5)
     assert figures["sigma"] == pytest.approx(2.0)
     assert (figures["low"], figures["high"]) == pytest.approx((-4.5, 7.5))
+    assert (figures["least"], figures["most"]) == pytest.approx((-0.5, 3.5))
     assert model_spread.statistics([-3.0, 2.0])["worst"] == -3.0
     assert model_spread.statistics([3.0, -2.0])["worst"] == 3.0
     with pytest.raises(ValueError):
