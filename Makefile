@@ -93,7 +93,7 @@ $(MODEL_TT): $(MODEL_INPUTS)
 	cp $(MODEL_RUN)/tt/model_parameters.json $@
 
 # signoff runs as many samples at once as it has CPUs, so taskset holds it to
-# one, and the run takes about an hour
+# one, and the run takes about 50 minutes
 build/model/samples/done: $(MODEL_TT)
 	rm -rf $(@D)
 	@mkdir -p $(@D)
