@@ -27,8 +27,8 @@ multiplier.
 
 ::
 
-    (C1 + C2 + Cx) dx/dt - C2 dy/dt = C1 dVIN/dt + (IT / 2) (tanh b + GM m)
-    (C2 + Co) dy/dt - C2 dx/dt      = (ITAIL / 2) (tanh a + GL l) - go y
+    (C1 + C2 + Cx) dx/dt - C2 dy/dt = C1 dVIN/dt + IT / (1 + GM) (tanh b + GM m)
+    (C2 + Co) dy/dt - C2 dx/dt      = ITAIL / (1 + GL) (tanh a + GL l) - go y
     dl/dt = PL (tanh a - l)              a = -kappa x / 2 UT
     dm/dt = PM (tanh b - m)              b = kappa_f (y - x) / 2 UT
     IOUT  = sign(w) IW tanh(kappa_m y / 2 UT)

@@ -392,8 +392,11 @@ class LargeSignal:
         x, vout, load, mirror = state
         ota = np.tanh(-pair * x / (2 * self.thermal))
         sense = np.tanh(feedback * (vout - x) / (2 * self.thermal))
-        into_x = stage.c1 * slope + self.feedback / 2 * (sense + stage.mirror_gain * mirror)
-        into_out = self.tail / 2 * (ota + stage.load_gain * load) - stage.go * vout
+        # each half carries its tail over (1 + mirror gain), as in Stage
+        into_x = (stage.c1 * slope + self.feedback / (1 + stage.mirror_gain)
+                  * (sense + stage.mirror_gain * mirror))
+        into_out = (self.tail / (1 + stage.load_gain) * (ota + stage.load_gain * load)
+                    - stage.go * vout)
         total = stage.c1 + stage.c2 + stage.cx
         det = total * (stage.c2 + stage.co) - stage.c2 ** 2
         dx = ((stage.c2 + stage.co) * into_x + stage.c2 * into_out) / det

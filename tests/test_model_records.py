@@ -41,8 +41,12 @@ def band_block(index):
                        "replica_capacitance": 2.675e-12, "select_line": 33e-15})
     multiplier = {"7": {"gm": 9.0e-6, "tail": 0.88e-6, "input_capacitance": 81e-15},
                   "1": {"gm": 1.48e-6, "tail": 0.126e-6, "input_capacitance": 81e-15}}
+    # one charge at code 16 that gives 2.9 pF of replica capacitance
+    seconds = model.WINDOWS[index] * model.PERIOD
+    charge = {"code": 16, "seconds": seconds,
+              "volts": (4 * unit * (30 + 16) - 2 * unit) * seconds / 2.9e-12}
     return {"points": points, "half": 2 * unit, "multiplier": multiplier,
-            "comparator_capacitance": 63e-15}
+            "comparator_capacitance": 63e-15, "replica_charge": charge}
 
 
 def parameters():
