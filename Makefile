@@ -13,7 +13,7 @@ CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl logic bank test pytest signoff pending clean \
-        recalibration overdrive vptat_sweep crossings mismatch responses band-plot \
+        recalibration overdrive vptat_sweep crossings mismatch responses band-plot centres-plot \
         model_thd model_spread
 
 all: netlist rtl layout
@@ -79,6 +79,11 @@ band-plot: all
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot | tee build/model.log
 	$(PYTHON) -m godet.plot_bands build/signoff/godet.sim.model/spec/model doc/img/band_responses.png \
 	  "Trimmed C4 outputs: tt solid, ss_cold dashed, ff_hot dotted (extracted band)"
+
+# trimmed centres over corners and samples, from the values of the last make test
+centres-plot:
+	$(PYTHON) -m godet.plot_centres build/signoff/godet/spec/values.csv doc/img/trimmed_centres.png \
+	  "Trimmed centres, extracted band"
 
 vptat_sweep: all
 	@mkdir -p build/sweeps

@@ -41,8 +41,8 @@ band taken from its extracted layout (fingers merged) and every other block
 from its schematic. "Schematic" means a bench of schematic blocks alone.
 "Model" means the Python bank model of section 7, fed by block simulations at
 the same corner. Transistor figures come from the sign-off run of the CI job
-on a fresh clone of commit 0b45040 unless a section names another run. The
-circuits, layout and logic have not changed since that commit.
+(``.ci/run``) on a fresh clone of commit 39bf8e3 with an empty HOME unless a
+section names another run.
 
 2. Pins
 =======
@@ -170,6 +170,36 @@ named and 0 elsewhere unless stated.
      - +3.4
      - %
      - extracted, within 10
+   * - Centre error at code 16 before trim, 250 Hz band
+     - -11.0
+     - -7.0
+     - -2.6
+     - %
+     - extracted, reported
+   * - Centre error at code 16 before trim, 500 Hz band
+     - -9.3
+     - -3.6
+     - +1.0
+     - %
+     - extracted, reported
+   * - Centre error at code 16 before trim, 1 kHz band
+     - -8.0
+     - -0.1
+     - +5.4
+     - %
+     - extracted, reported
+   * - Centre error at code 16 before trim, 2 kHz band
+     - -7.7
+     - +2.7
+     - +10.4
+     - %
+     - extracted, reported
+   * - Centre error after trim, drawn band alone, worst of four settings
+     - -7.6
+     - +4.7
+     - +8.5
+     - %
+     - extracted, within 10
    * - Peak gain, 1 kHz band
      - 12.29
      - 12.80
@@ -256,14 +286,22 @@ named and 0 elsewhere unless stated.
      - extracted, at most 6 (stretch, missed)
 
 Under 20 fixed-seed mismatch samples at tt the trimmed centres span -1.7 to
-+7.4% (250 Hz, sigma 1.9%), -0.7 to +6.2% (500 Hz, sigma 1.8%), -0.9 to +3.8%
-(1 kHz, sigma 1.2%) and -3.6 to +2.5% (2 kHz, sigma 1.5%) on the extracted
-band. Figure 1 shows the four trimmed bands at the three corners, at the codes
-of the model's own trim, which equal the transistor trim's codes within one.
++7.4% (250 Hz, mean +3.1%, sigma 1.9%), -0.7 to +6.2% (500 Hz, mean +2.4%,
+sigma 1.8%), -0.9 to +3.8% (1 kHz, mean +1.3%, sigma 1.2%) and -3.6 to +2.5%
+(2 kHz, mean -0.7%, sigma 1.5%) on the extracted band, and the drawn band
+alone at its worst band setting spans -3.4 to +9.0%. Figure 1 shows the
+trimmed centres at the three corners and over the samples. Figure 2 shows the
+four trimmed bands at the three corners, at the codes of the model's own
+trim, which equal the transistor trim's codes within one.
+
+.. figure:: img/trimmed_centres.png
+
+   Figure 1. Centre error after trim at each corner and over 20 mismatch
+   samples at tt, extracted band (CI run of commit 39bf8e3).
 
 .. figure:: img/band_responses.png
 
-   Figure 1. C4 outputs over VIN at the trimmed codes, tt, ss_cold and ff_hot,
+   Figure 2. C4 outputs over VIN at the trimmed codes, tt, ss_cold and ff_hot,
    extracted band (``make band-plot`` on commit 0bdb0f9).
 
 5. Calibration
@@ -323,7 +361,7 @@ band's centre, and the full-scale weight gives 12.8 dB of peak gain at tt.
 Because every band is a broad bandpass (Q about 0.44), the weights shape the
 sum as in section V of "A Programmable Continuous-Time Floating-Gate Fourier
 Processor". Negative neighbours narrow a band, and cutting one band from a
-flat response leaves a dip at its centre. Figure 2 shows four patterns from
+flat response leaves a dip at its centre. Figure 3 shows four patterns from
 the model and two of them on transistors. The table below gives the largest
 difference between the two from 50 Hz to 10 kHz.
 
@@ -353,7 +391,7 @@ decibels.
 
 .. figure:: img/weight_responses.png
 
-   Figure 2. Weight patterns at tt, model (solid) and whole bank on
+   Figure 3. Weight patterns at tt, model (solid) and whole bank on
    transistors (dashed), extracted band, at the model's trimmed codes
    (``make responses`` on commit 0bdb0f9).
 
@@ -470,7 +508,7 @@ nearest supplies it holds. The results are given in the table below.
 
 .. figure:: img/godet_cal_routed.png
 
-   Figure 3. Routed ``godet_cal``, metal 1 to 5 (``make flow-png``).
+   Figure 4. Routed ``godet_cal``, metal 1 to 5 (``make flow-png``).
 
 9. Layout
 =========
@@ -486,7 +524,7 @@ multipliers, cascode and TIA are schematic blocks and are not drawn yet.
 
 .. figure:: img/godet_band_layout.png
 
-   Figure 4. ``godet_band`` layout.
+   Figure 5. ``godet_band`` layout.
 
 10. Departures from the specification
 =====================================
