@@ -23,7 +23,11 @@ wells on VDDA, trim bench with the comparator enabled) took 42.6 minutes while
 a mismatch sweep ran beside it at the lowest priority; its bench times were
 not read. The next CI run, of commit d5d1d2d (documents only since 253ba29),
 took 44.9 minutes with nothing beside it. The CI run of commit 0b45040 (trim controls with exact edge times) took
-about 43 minutes with nothing beside it.
+about 43 minutes with nothing beside it. The CI run of commit 39bf8e3, which
+adds the model, logic and flow benches and the planted C1 and window faults,
+took 41.7 minutes on a fresh clone with an empty HOME, while one model bench
+ran beside it on two cores. The rows of the model, logic and flow benches
+below are from that run, and the rest from the run of commit e4cba0c.
 
 .. list-table::
    :header-rows: 1
@@ -68,18 +72,18 @@ about 43 minutes with nothing beside it.
      - static trim beside an 18 ms transient of the bank with the logic and a
        6.5 ms supply run
    * - model
-     - 190
+     - 419
      - operating points of the bank at seven codes, one replica charge a
-       band, .ac of the bands and of the summing path (``signoff sim`` at tt
-       alone, commit 37a57d0)
+       band, .ac of the bands and of the summing path (CI run of commit
+       39bf8e3)
    * - logic
-     - 3
-     - thirteen cocotb cases and the reset test in Icarus, no corner
-       (``signoff sim`` alone, commit 0ac0b90)
+     - 5
+     - thirteen cocotb cases and the reset test in Icarus, no corner (CI run
+       of commit 39bf8e3)
    * - flow
-     - 196
+     - 341
      - the stock OpenROAD flow of the logic, synthesis to detailed route, no
-       corner (``signoff sim`` alone, commit f1cc5d4)
+       corner (CI run of commit 39bf8e3)
    * - trim_drawn
      - 342 to 607
      - the trim bench on the drawn band alone, 20 mismatch samples at tt
