@@ -25,9 +25,10 @@ not read. The next CI run, of commit d5d1d2d (documents only since 253ba29),
 took 44.9 minutes with nothing beside it. The CI run of commit 0b45040 (trim controls with exact edge times) took
 about 43 minutes with nothing beside it. The CI run of commit 39bf8e3, which
 adds the model, logic and flow benches and the planted C1 and window faults,
-took 41.7 minutes on a fresh clone with an empty HOME, while one model bench
-ran beside it on two cores. The rows of the model, logic and flow benches
-below are from that run, and the rest from the run of commit e4cba0c.
+took 41.7 minutes on a fresh clone with an empty HOME, while a 20-sample run
+of the model bench went on beside it on two cores. The rows of the model,
+logic and flow benches below are from that run, and the rest from the run of
+commit e4cba0c.
 
 .. list-table::
    :header-rows: 1
