@@ -376,14 +376,14 @@ difference between the two from 50 Hz to 10 kHz.
      - Largest difference (dB)
    * - Narrowed band
      - 0, -3, +7, -3
-     - 6.70
+     - 6.72
      - 6.66
-     - 1.18
+     - 1.27
    * - Notch at 1 kHz
      - +7, +7, 0, +7
-     - 18.20
+     - 18.18
      - 17.80
-     - 0.63
+     - 0.57
 
 The narrowed band differs most on its skirts, where the neighbours cancel
 most of the centre band's output and a small error in either shows large in
@@ -393,7 +393,7 @@ decibels.
 
    Figure 3. Weight patterns at tt, model (solid) and whole bank on
    transistors (dashed), extracted band, at the model's trimmed codes
-   (``make responses`` on commit 0bdb0f9).
+   (``make responses`` on commit 942a6dc).
 
 7. Bank model
 =============

@@ -363,8 +363,8 @@ its cover. None changes the architecture.
      - Weight patterns that cancel (a band with negative neighbours) turn a
        small model error into a large one in decibels on the skirts.
      - minor
-     - None needed. The narrowed pattern differs by at most 1.18 dB from
-       50 Hz to 10 kHz and the notch by 0.63 dB.
+     - None needed. The narrowed pattern differs by at most 1.27 dB from
+       50 Hz to 10 kHz and the notch by 0.57 dB.
      - ``make responses`` (whole bank on transistors at tt beside the
        model, datasheet section 6).
    * - L1

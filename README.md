@@ -106,7 +106,7 @@ digits (design notes 4.7).
 | `make recalibration` | 811389e | EN low, then high again, on transistors with the logic acting, at tt | codes unchanged (21, 19, 17, 15), CAL_DONE low during the search and high once after 5.17 ms, 250 Hz output within 0.60% of its level (met) |
 | `make overdrive` | 534bf3b (ss_cold), 811389e (ff_hot) | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.20 ms at ss_cold (missed, cause in design notes 5.6) and 0.99 ms at ff_hot (met) against 1 ms |
 | `make vptat_sweep` | 6c8ac53 | comparator threshold alone in half-LSB steps across two LSB at ss_cold and ff_hot, reference at nominal VPTAT | codes rise by one at most per step and never fall, error spans 1.71 and 1.37% (all three rows met) |
-| `make responses` | 0bdb0f9 | four weight patterns in the model, two of them on the whole bank at tt | largest difference 1.18 dB (narrowed band) and 0.63 dB (notch) from 50 Hz to 10 kHz (datasheet, section 6) |
+| `make responses` | 942a6dc | four weight patterns in the model, two of them on the whole bank at tt | largest difference 1.27 dB (narrowed band) and 0.57 dB (notch) from 50 Hz to 10 kHz (datasheet, section 6) |
 | `make crossings` | 811389e | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed) |
 
 ### 1.3 Drawn band
