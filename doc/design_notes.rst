@@ -638,3 +638,17 @@ not traced. The model now takes each band's replica capacitance from one
 simulated charge at the trial timing, with the comparator enabled (3.00 pF at
 tt, 3.33 pF at ss_cold, 2.69 pF at ff_hot). Its codes then equal the trim
 bench's within one at every corner (bench model, commit 37a57d0).
+
+7.2 Transconductance through a mirror
+-------------------------------------
+The model first took the OTA's transconductance as gm (1 + GL) / 2 and the
+feedback element's as gf (1 + GM) / 2, with gm the pair device's own and GL
+the load mirror's gain from the ratio of its two gm. A mirror's gain is the
+ratio of the currents on its two sides, and at rest the pair splits its tail
+in the same ratio, so the mirrored half adds exactly what the split takes
+from the direct half and the stage's transconductance is the pair device's
+own gm. With GL of 1.03 the old form read the transconductance 1.3% high and
+the centre about 0.7% high. Each half is now weighted by 1 / (1 + GL) and
+GL / (1 + GL), in the small-signal stage and in its large-signal form, and
+the model stands 0.2 to 0.3% above the transistors at tt (bench model,
+commit 110f291).

@@ -59,22 +59,22 @@ The table below gives the 1 kHz band's parameters at tt, as printed by
    * - Parameter
      - Value
    * - trim code (the model's own search)
-     - 14
+     - 17
    * - centre (model)
-     - 966.5 Hz
+     - 1022.2 Hz
    * - ITAIL, IT
-     - 4.65 nA, 0.234 nA
+     - 4.97 nA, 0.250 nA
    * - IW at weight +7
      - 0.882 uA
    * - kappa, kappa_f, kappa_m
-     - 0.770, 0.762, 0.529
+     - 0.769, 0.761, 0.529
 
 1.2 THD against amplitude
 -------------------------
 The table below gives the distortion of the 1 kHz band at weight +7, with
 every other weight at 0 and a sine at the band's model centre. It was made
-by ``make model_thd`` on commit 795cb14, from block data of the model bench
-at tt on commit fb3a257.
+by ``make model_thd`` on commit 942a6dc, from block data of the model bench
+at tt on commit 110f291.
 
 .. list-table::
    :header-rows: 1
@@ -90,47 +90,47 @@ at tt on commit fb3a257.
      - 2.01
      - -105.0
      - 4.54
-     - 13.146
+     - 13.143
      - -87.9
    * - 2
      - 4.01
      - -93.0
      - 9.08
-     - 13.143
+     - 13.140
      - -75.9
    * - 5
      - 10.03
      - -77.2
-     - 22.65
-     - 13.123
+     - 22.64
+     - 13.119
      - -60.0
    * - 10
-     - 20.05
+     - 20.04
      - -65.5
-     - 44.92
-     - 13.050
+     - 44.91
+     - 13.046
      - -48.1
    * - 20
-     - 39.99
+     - 39.97
      - -54.9
-     - 86.94
-     - 12.764
+     - 86.91
+     - 12.761
      - -36.5
    * - 50
-     - 97.66
+     - 97.63
      - -47.4
-     - 179.65
-     - 11.109
+     - 179.61
+     - 11.107
      - -23.1
    * - 100
-     - 185.20
+     - 185.13
      - -48.4
-     - 243.62
-     - 7.734
+     - 243.59
+     - 7.733
      - -15.8
 
-At 1 mV the gain is 13.146 dB against 13.147 dB from the small-signal bank
-response, and the C4 stage gives 6.050 dB in both. The THD is the third
+At 1 mV the gain is 13.143 dB against 13.144 dB from the small-signal bank
+response, and the C4 stage gives 6.046 dB in both. The THD is the third
 harmonic to within 0.2 dB at every amplitude. The third harmonic grows as the
 cube of the drive, so in dBc it rises by 12 dB for each doubling, or 40 dB a
 decade, up to 20 mV. Above that the multiplier saturates first and then the
@@ -190,7 +190,7 @@ OTA pair's kappa leaves out the share of the tail that the load mirror's
 gain moves into the pair device, since that share goes with the load gain.
 The sigmas come from the 20 fixed-seed samples of the model bench at tt
 (``signoff sim signoff/godet.toml model --corner tt --samples 20`` on commit
-fb3a257) and were printed by ``make model_spread`` on commit 795cb14.
+110f291) and were printed by ``make model_spread`` on commit 942a6dc.
 
 .. list-table::
    :header-rows: 1
@@ -204,34 +204,34 @@ fb3a257) and were printed by ``make model_spread`` on commit 795cb14.
      - 2 kHz (%)
    * - dac
      - tail current at the code
-     - 3.55
-     - 2.59
-     - 2.88
-     - 2.20
+     - 3.59
+     - 2.58
+     - 2.84
+     - 2.21
    * - replica
      - replica current over tail
-     - 0.29
-     - 0.25
-     - 0.28
-     - 0.21
+     - 0.32
+     - 0.23
+     - 0.24
+     - 0.20
    * - feedback
      - IT over tail
+     - 2.74
+     - 2.40
+     - 2.38
      - 2.79
-     - 2.41
-     - 2.36
-     - 2.78
    * - pair_kappa
      - OTA pair gm over its device current
+     - 0.004
      - 0.005
-     - 0.005
-     - 0.005
+     - 0.004
      - 0.004
    * - feedback_kappa
      - feedback pair gm over IT
      - 0.001
-     - 0.001
-     - 0.001
-     - 0.001
+     - 0.002
+     - 0.003
+     - 0.002
    * - load_gain
      - OTA load mirror gain
      - 0.97
@@ -242,14 +242,14 @@ fb3a257) and were printed by ``make model_spread`` on commit 795cb14.
      - feedback nfet mirror gain
      - 4.26
      - 3.31
-     - 4.53
-     - 3.31
+     - 4.52
+     - 3.30
    * - replica_capacitance
      - Crep with the comparator and select line
-     - 0.023
-     - 0.018
-     - 0.018
-     - 0.021
+     - 0.044
+     - 0.099
+     - 0.101
+     - 0.040
 
 The trim takes out the DAC's current to within a code step. The terms that
 survive it are IT over the tail, which moves the centre by about half its
@@ -271,8 +271,8 @@ model's own trim search and centre on each. The table below gives the
 trimmed centre against target for the draws, for the model on the 20
 samples' own parameters, for the transistors at the model's codes in the
 same 20 samples, and for the transistor trim bench's 20 samples (CI run of
-commit 0b45040, which gives only the range and sigma). The model figures were
-made by ``make model_spread`` on commit 795cb14.
+commit 39bf8e3). The model figures were made by ``make model_spread`` on
+commit 942a6dc.
 
 .. list-table::
    :header-rows: 1
@@ -287,141 +287,133 @@ made by ``make model_spread`` on commit 795cb14.
      - Worst (%)
    * - 250 Hz
      - transistors, trim bench
-     -
-     - 1.9
-     -
-     - -1.7 to +7.4
-     - +7.4
+     - +3.11
+     - 1.93
+     - -2.68 to +8.90
+     - -1.70 to +7.41
+     - +7.41
    * -
      - transistors, model codes
-     - -1.30
-     - 2.20
-     - -7.91 to +5.31
-     - -7.30 to +3.00
-     - -7.30
+     - +3.31
+     - 2.16
+     - -3.17 to +9.79
+     - -1.70 to +7.41
+     - +7.41
    * -
      - model, 20 samples
-     - +0.29
-     - 2.50
-     - -7.23 to +7.80
-     - -6.65 to +5.49
-     - -6.65
+     - +3.47
+     - 1.89
+     - -2.21 to +9.16
+     - +0.55 to +6.79
+     - +6.79
    * -
      - model, 1000 draws
-     - +0.01
-     - 1.92
-     - -5.76 to +5.77
-     - -6.55 to +6.46
-     - -6.55
+     - +3.61
+     - 1.59
+     - -1.15 to +8.36
+     - -1.90 to +8.69
+     - +8.69
    * - 500 Hz
      - transistors, trim bench
-     -
-     - 1.8
-     -
-     - -0.7 to +6.2
-     - +6.2
+     - +2.39
+     - 1.83
+     - -3.10 to +7.88
+     - -0.65 to +6.20
+     - +6.20
    * -
      - transistors, model codes
-     - -2.23
-     - 1.78
-     - -7.59 to +3.12
-     - -4.91 to +1.16
-     - -4.91
+     - +2.49
+     - 1.84
+     - -3.03 to +8.02
+     - -0.65 to +6.20
+     - +6.20
    * -
      - model, 20 samples
-     - -0.96
-     - 1.97
-     - -6.86 to +4.93
-     - -4.00 to +2.96
-     - -4.00
+     - +2.95
+     - 1.67
+     - -2.05 to +7.96
+     - -0.16 to +6.23
+     - +6.23
    * -
      - model, 1000 draws
-     - -0.99
-     - 1.71
-     - -6.12 to +4.14
-     - -6.68 to +4.57
-     - -6.68
+     - +2.61
+     - 1.48
+     - -1.83 to +7.05
+     - -2.34 to +7.45
+     - +7.45
    * - 1 kHz
      - transistors, trim bench
-     -
-     - 1.2
-     -
-     - -0.9 to +3.8
-     - +3.8
+     - +1.31
+     - 1.22
+     - -2.35 to +4.97
+     - -0.90 to +3.79
+     - +3.79
    * -
      - transistors, model codes
-     - -3.01
-     - 1.23
-     - -6.71 to +0.69
-     - -5.35 to -0.45
-     - -5.35
+     - +1.31
+     - 1.22
+     - -2.36 to +4.98
+     - -0.90 to +3.79
+     - +3.79
    * -
      - model, 20 samples
-     - -1.87
-     - 1.46
-     - -6.26 to +2.51
-     - -4.83 to +0.92
-     - -4.83
+     - +1.34
+     - 1.19
+     - -2.22 to +4.90
+     - -0.28 to +3.79
+     - +3.79
    * -
      - model, 1000 draws
-     - -2.37
-     - 1.81
-     - -7.81 to +3.07
-     - -8.03 to +3.50
-     - -8.03
+     - +1.16
+     - 1.42
+     - -3.11 to +5.43
+     - -3.48 to +5.33
+     - +5.33
    * - 2 kHz
      - transistors, trim bench
-     -
-     - 1.5
-     -
-     - -3.6 to +2.5
-     - -3.6
+     - -0.67
+     - 1.50
+     - -5.17 to +3.83
+     - -3.57 to +2.49
+     - -3.57
    * -
      - transistors, model codes
-     - -4.70
-     - 1.32
-     - -8.65 to -0.75
-     - -7.75 to -1.89
-     - -7.75
+     - -0.56
+     - 1.59
+     - -5.33 to +4.21
+     - -3.57 to +2.49
+     - -3.57
    * -
      - model, 20 samples
-     - -3.75
-     - 1.39
-     - -7.91 to +0.41
-     - -7.22 to -1.16
-     - -7.22
+     - -0.39
+     - 1.70
+     - -5.50 to +4.72
+     - -3.59 to +2.67
+     - -3.59
    * -
      - model, 1000 draws
-     - -4.10
-     - 1.81
-     - -9.52 to +1.32
-     - -9.87 to +1.21
-     - -9.87
+     - -0.42
+     - 1.61
+     - -5.27 to +4.42
+     - -5.28 to +4.57
+     - -5.28
 
-The sigma of the draws (1.7 to 1.9%) is within 0.1% of the transistor trim
-bench's for the 250 Hz and 500 Hz bands, and 0.3% and 0.6% above it for the
-2 kHz and 1 kHz bands. The samples' own parameters give 1.4 to 2.5%. Since
-the factors reproduce each sample's centre, the difference between the draws
-and the 20 samples is the sampling of 20, whose sigma is uncertain by about
-16%.
+The model on the 20 samples' own parameters lands within 0.5% of the
+transistors' centres at the same codes in mean and within 0.3% in sigma for
+every band, and the eight factors reproduce each sample's model centre within
+0.09 to 0.49% rms. The 1,000 draws give a sigma of 1.4 to 1.6%, against 1.2
+to 1.9% for the transistor trim bench's 20 samples, whose own sigma is
+uncertain by about 16%. Three sigma of the draws reaches -1.2 to +8.4% for
+the 250 Hz band and -5.3 to +4.4% for the 2 kHz band at tt, inside the 10%
+of the specification, and the worst of the 1,000 draws is +8.7%.
 
-The model's centres sit lower than the transistors' trim. Its nominal trim
-at tt sets codes 19, 17, 14 and 12 and gives +0.4, -0.2, -3.4 and -5.1%,
-against +3.0, +2.6, +2.0 and -1.6% from the transistor trim bench at tt
-(same CI run). At the model's codes in the nominal run the model's
-centres are 0.9 to 1.5% above the transistors', so the stage agrees and the
-offset of 2.6 to 5.4% lies in the trim. The model's replica reaches VPTAT at
-a lower code (14 on the 1 kHz band, against 17 in the transistor THD run of
-1.3). The low end of the 2 kHz band's three-sigma
-range (-9.5%) comes from that offset and not from a wider spread.
-
-The model's OTA transconductance is gm (1 + GL) / 2, with gm that of the
-pair device. In the circuit the load's output device carries what the pair
-device does, so the pair device's gm alone is the stage's transconductance,
-and the factor (1 + GL) / 2 counts the load gain a second time. The nominal
-GL of 1.02 then raises the model's centre by about 0.3%, which is part of its
-0.9 to 1.5% against the transistors. A load-gain mismatch gives 0.5 to 0.65%
-of the model's sigma, so the model may overstate the sigma by up to 0.1%.
+The model's nominal trim at tt sets the trim bench's codes (21, 19, 17, 14)
+and gives +3.3, +3.0, +2.2 and -1.4% against +3.0, +2.6, +2.0 and -1.6% on
+transistors. Earlier runs of these records, on commit 795cb14, took the
+replica capacitance from the netlist alone and counted the load mirror's gain
+twice in the OTA's transconductance, so the model trimmed 2 to 3 codes low
+and read 0.9 to 1.5% high against the transistors (design notes 7.1 and
+7.2).
 
 3. Running the records
 ======================
@@ -443,7 +435,7 @@ machine.
      - 155 s and 8 s
    * - ``make model_spread``
      - model bench at tt, its 20 mismatch samples, then the draws
-     - 155 s, 50 min and 4 s
+     - 155 s, 60 min and 4 s
 
 Sign-off runs as many samples at once as it may use CPUs, so the sample run
 is held to one CPU with ``taskset`` (``MODEL_CPU``, default 0) at low
