@@ -302,7 +302,7 @@ trim, which equal the transistor trim's codes within one.
 .. figure:: img/band_responses.png
 
    Figure 2. C4 outputs over VIN at the trimmed codes, tt, ss_cold and ff_hot,
-   extracted band (``make band-plot`` on commit 0bdb0f9).
+   extracted band (``make band-plot`` on commit 661eabd).
 
 5. Calibration
 ==============
@@ -423,8 +423,7 @@ junction charge at the operating point. One charge of each band's replica
 gives its effective capacitance (3.0 pF at tt against 2.87 pF summed from the
 netlist). The model is not fitted to the band's response. The bench then
 simulates each band's .ac on transistors at the model's codes and compares
-the centres, as the table below shows (``signoff sim signoff/godet.toml model``
-on commit 37a57d0).
+the centres, as the table below shows (``make band-plot`` on commit 661eabd).
 
 .. list-table::
    :header-rows: 1
@@ -435,34 +434,47 @@ on commit 37a57d0).
      - ss_cold
      - ff_hot
    * - Model against transistors, 250 Hz centre (%)
-     - +1.46
-     - +1.79
-     - +1.65
+     - +0.33
+     - +0.72
+     - +0.43
    * - Model against transistors, 500 Hz centre (%)
-     - +1.28
-     - +1.64
-     - +1.53
+     - +0.30
+     - +0.69
+     - +0.47
    * - Model against transistors, 1 kHz centre (%)
-     - +1.05
-     - +1.41
-     - +1.36
+     - +0.21
+     - +0.60
+     - +0.47
    * - Model against transistors, 2 kHz centre (%)
-     - +0.93
-     - +1.21
-     - +1.18
+     - +0.23
+     - +0.53
+     - +0.44
    * - Model's codes (250 Hz to 2 kHz)
      - 21, 19, 17, 14
      - 21, 19, 18, 16
      - 20, 18, 16, 13
+   * - Model's trimmed centres (%)
+     - +3.3, +2.9, +2.2, -1.4
+     - -0.8, -2.8, -3.6, -7.2
+     - +6.4, +5.9, +5.9, +3.9
+   * - Replica capacitance from one charge (pF)
+     - 3.00
+     - 3.33
+     - 2.69
    * - Peak gain of the 1 kHz band at code 16, model (dB)
-     - 13.15
+     - 13.14
      - 12.60
-     - 13.87
+     - 13.86
 
-The limit is 5% at every corner. The model reads about 1 to 2% high, and its
-peak gain about 0.3 to 0.8 dB high against the band bench. THD against input
+The limit is 5% at every corner. The model reads 0.2 to 0.7% high, and its
+peak gain 0.3 to 0.8 dB high against the band bench. THD against input
 amplitude and the trimmed-centre spread over 1,000 mismatch draws are taken
-from the model and recorded in "GODET model records".
+from the model and recorded in "GODET model records". The model gives
+-48.1 dBc at 10 mV, all of it third harmonic, because its tanh laws are odd.
+The transistors' -40.9 dBc is set by a second harmonic that the C4 stage
+already carries, so the model's THD is no bound on the circuit's. Over 1,000
+draws with the sigmas of the 20 transistor samples, three sigma of the
+trimmed centre lies within -5.3 to +8.4% at tt, and the worst draw is +8.7%.
 
 8. Calibration logic
 ====================

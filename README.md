@@ -62,10 +62,10 @@ without mismatch are the trim bench's own, from its log in the same run.
 | smallest pfet tail VSD (V) | band | at least 0.15 | extracted | 0.67 | 0.38 | 1.01 |
 | input noise, 100 Hz to 10 kHz (uVrms), stretch | noise | at most 200 | extracted | 149 |  |  |
 | centre drift 0 to 70 C (%), stretch | drift | at most 6 | extracted | 9.7 | 8.7 | 11.4 |
-| model against transistors, 250 Hz centre (%) | model | -5 to 5 | model, extracted | +1.46 | +1.79 | +1.65 |
-| model against transistors, 500 Hz centre (%) | model | -5 to 5 | model, extracted | +1.28 | +1.64 | +1.53 |
-| model against transistors, 1 kHz centre (%) | model | -5 to 5 | model, extracted | +1.05 | +1.41 | +1.36 |
-| model against transistors, 2 kHz centre (%) | model | -5 to 5 | model, extracted | +0.93 | +1.21 | +1.18 |
+| model against transistors, 250 Hz centre (%) | model | -5 to 5 | model, extracted | +0.33 | +0.72 | +0.43 |
+| model against transistors, 500 Hz centre (%) | model | -5 to 5 | model, extracted | +0.30 | +0.69 | +0.47 |
+| model against transistors, 1 kHz centre (%) | model | -5 to 5 | model, extracted | +0.21 | +0.60 | +0.47 |
+| model against transistors, 2 kHz centre (%) | model | -5 to 5 | model, extracted | +0.23 | +0.53 | +0.44 |
 | failed checks of the logic's cocotb bench | logic | 0 | RTL against the model | 0 | | |
 | unknown outputs after reset | logic | 0 | RTL | 0 | | |
 | worst setup slack, slow Liberty corner (ns) | flow | at least 0 | routed | 14255.8 | | |
@@ -76,9 +76,9 @@ without mismatch are the trim bench's own, from its log in the same run.
 | centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
 | centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.5) | | |
 
-The model rows come from `signoff sim signoff/godet.toml model` on commit
-37a57d0, and the logic and flow rows from `signoff sim` of benches logic and
-flow on commit 0ac0b90, since that CI run predates them. The logic and flow
+The model rows come from `make band-plot` on commit 661eabd, and the logic and
+flow rows from the CI run of commit 39bf8e3, since the CI run above predates
+them. The logic and flow
 rows take no analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
 electrical characteristics, the calibration, the weight responses and the
 model.
