@@ -120,6 +120,7 @@ figures from the same CI run.
 | LVS | match | match |
 | capacitance extraction | done | done (21.8 pF of wiring capacitance in all) |
 | trimmed centre, worst of the four band settings, 20 mismatch samples at tt (%) | -10 to 10 | -3.4 to +9.0 |
+| trimmed centre, worst of the four band settings, tt, ss_cold, ff_hot (%) | -10 to 10 | +4.7, -7.6, +8.5 (CI run of 39bf8e3) |
 | area (um2) | | 190,025 |
 
 ## 2. Ports
