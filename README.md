@@ -30,14 +30,14 @@ whole number of clock periods and compares it with VPTAT.
 
 Each row below is a row of the specification or of the project, with its
 limit and the figures of one whole CI run (`.ci/run` on a fresh clone of
-commit 0b45040, both configurations). The column "source" says where a figure
-comes from. "Extracted" means the bank with the drawn band taken from its
-extracted layout (fingers merged) and every other block from its schematic.
-"Schematic" means a bench of schematic blocks alone. No figure comes from a
-model yet. `signoff/pending` lists every row that is not met or not built.
-The sign-off table of that run gives the four rows of the trimmed centre over
-the 20 mismatch samples at tt (last rows below); the figures at each corner
-without mismatch are the trim bench's own, from its log in the same run.
+commit 39bf8e3 with an empty HOME, both configurations, SIGNOFF PASS on
+both). The column "source" says where a figure comes from. "Extracted" means
+the bank with the drawn band taken from its extracted layout (fingers merged)
+and every other block from its schematic. "Schematic" means a bench of
+schematic blocks alone. "Model" means the Python bank model. `signoff/pending`
+lists every row that is not met or not built. The trimmed centre is locked
+twice, at each corner without mismatch (first rows) and over the 20 mismatch
+samples at tt (last rows).
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |-----|-------|-------|--------|----|---------|--------|
@@ -76,10 +76,10 @@ without mismatch are the trim bench's own, from its log in the same run.
 | centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
 | centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.5) | | |
 
-The model rows come from `make band-plot` on commit 661eabd, and the logic and
-flow rows from the CI run of commit 39bf8e3, since the CI run above predates
-them. The logic and flow
-rows take no analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
+The model rows come from `make band-plot` on commit 661eabd, after the
+model's mirror weighting was corrected (design notes 7.2); the CI run above
+gave 0.9 to 1.8% with the earlier form. The logic and flow rows take no
+analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
 electrical characteristics, the calibration, the weight responses and the
 model.
 
