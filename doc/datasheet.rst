@@ -340,7 +340,7 @@ dump. The trim timing is given in the table below.
      - 21
      - 19
      - 17
-     - 15
+     - 14
 
 The whole sequence takes 167 periods (5.1 ms), and CAL_DONE rises 5.16 ms
 after EN at every corner. RST_N sets every code to 16 and CAL_DONE low at
@@ -348,7 +348,8 @@ once. A falling EN aborts a search and restores the codes and CAL_DONE held
 before it, and a new rising EN starts a full search with the same wait. Note
 that RST_N also clears the EN synchroniser, so releasing RST_N with EN held
 high starts a search about 2.5 periods later. The DAC gives each band's tail
-as Iu x (30 + D), so the five bits span 0.70 to 1.37 of the mid-scale current.
+as Iu x (30 + D), so the five bits span 0.65 to 1.33 of the current at
+code 16.
 
 6. Weights and responses
 ========================
