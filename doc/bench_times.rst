@@ -28,7 +28,8 @@ adds the model, logic and flow benches and the planted C1 and window faults,
 took 41.7 minutes on a fresh clone with an empty HOME, while a 20-sample run
 of the model bench went on beside it on two cores. The rows of the model,
 logic and flow benches below are from that run, and the rest from the run of
-commit e4cba0c.
+commit e4cba0c. The CI run of commit 367e821 took 45.0 minutes with nothing
+beside it.
 
 .. list-table::
    :header-rows: 1

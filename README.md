@@ -76,10 +76,11 @@ samples at tt (last rows).
 | centre after trim, 1 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -0.9 to +3.8 (sigma 1.2) | | |
 | centre after trim, 2 kHz, 20 mismatch samples (%) | trim | -10 to 10 | extracted | -3.6 to +2.5 (sigma 1.5) | | |
 
-The model rows come from `make band-plot` on commit 661eabd, after the
-model's mirror weighting was corrected (design notes 7.2); the CI run above
-gave 0.9 to 1.8% with the earlier form. The logic and flow rows take no
-analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
+The model rows come from the CI run of commit 367e821 (fresh clone, empty
+HOME, SIGNOFF PASS on both configurations, 45 minutes), after the model's
+mirror weighting was corrected (design notes 7.2); the CI run above gave 0.9
+to 1.8% with the earlier form, and every other figure of the two runs is the
+same. The logic and flow rows take no analog corner. "GODET datasheet" (doc/datasheet.rst) gives the
 electrical characteristics, the calibration, the weight responses and the
 model.
 
