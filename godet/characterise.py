@@ -2,7 +2,7 @@
 # characterise.py -- block simulations that feed the bank model
 # ==============================================================================
 
-import re
+import os
 
 import numpy as np
 
@@ -221,13 +221,6 @@ def comparator_capacitance(probe):
     return values["cgg"]
 
 
-def set_weights(bank, weight):
-    for band in range(4):
-        levels = thd.weight_levels(weight, bank.vdd)
-        for bit in range(4):
-            bank.session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
-
-
 def set_half(bank, on):
     bank.session.command(f"alter vrep_half dc = {bank.vdd if on else 0.0:g}")
 
@@ -245,7 +238,7 @@ def band_ops(bank, netlist):
     points = {band: [] for band in range(4)}
     multiplier = {band: {} for band in range(4)}
 
-    set_weights(bank, WEIGHT_FULL)
+    thd.set_weights(bank, [WEIGHT_FULL] * 4)
     for code in BAND_CODES:
         for band in range(4):
             bank.set_code(band, code)
@@ -270,7 +263,7 @@ def band_ops(bank, netlist):
     set_half(bank, False)
     set_comparator(bank, False)
 
-    set_weights(bank, WEIGHT_UNIT)
+    thd.set_weights(bank, [WEIGHT_UNIT] * 4)
     bank.session.command("op")
     for band in range(4):
         multiplier[band][WEIGHT_UNIT] = multiplier_point(probe, band)
@@ -310,8 +303,6 @@ def tia_lines(vdd, temp_c):
 
 def transimpedance(session, env):
     """VOUT over the current into the summing node at TIA_FREQ, complex."""
-    import os
-
     path = os.path.join(env["work"], "model_tia.sp")
     lines = ["* summing path and TIA", f".include {env['header']}"]
     lines += [f".include {os.path.join(env['root'], 'build', 'xschem', cell + '.spice')}"
@@ -347,8 +338,6 @@ def charge_slots():
 def replica_charges(session, env, codes):
     """Replica voltage at the strobe of one trial a band, each band at its
     code, with the logic's reset, charge and comparator enable."""
-    import os
-
     slots = charge_slots()
     sources = trim.control_sources(slots, env["vdd"])
     for band, code in enumerate(codes):

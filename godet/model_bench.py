@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from godet import characterise, deck, trim
+from godet import characterise, deck, thd, trim
 from godet.model import BANDS, Band, Bank
 from godet.trim import LABELS, error_pct
 
@@ -46,7 +46,7 @@ def simulate(session_factory=None):
     sources = lambda vdd: {f"sel{band}": vdd for band in range(4)}
     bank = trim.open_bank("model", sources, session_factory)
     parameters, codes = characterised(bank, env)
-    characterise.set_weights(bank, 0)
+    thd.set_weights(bank, [0] * 4)
     freq, responses = bank.responses()
     centres = [trim.centre_frequency(freq, response) for response in responses]
     with open(os.path.join(env["work"], RESPONSES), "w") as handle:

@@ -80,10 +80,7 @@ def burst(session, amplitude, stop, end):
 def run(session_factory=None):
     bank, codes = trim.trimmed_bank("overdrive", session_factory)
     session = bank.session
-    for band in range(4):
-        levels = thd.weight_levels(7, bank.vdd)
-        for bit in range(4):
-            session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
+    thd.set_weights(bank, [7] * 4)
     thd.hold_controls(session, bank.vdd)
     session.command(f"save vin vout {CASCODE}")
 

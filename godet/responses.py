@@ -22,13 +22,6 @@ COMPARED  = (50.0, 10e3)
 RESULTS   = "responses.json"
 
 
-def set_pattern(bank, weights):
-    for band, weight in enumerate(weights):
-        levels = thd.weight_levels(weight, bank.vdd)
-        for bit in range(4):
-            bank.session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
-
-
 def gain_db(response):
     return 20 * np.log10(np.abs(np.asarray(response)))
 
@@ -53,7 +46,7 @@ def run(session_factory=None):
 
     transistors = {}
     for name in SIMULATED:
-        set_pattern(bank, PATTERNS[name])
+        thd.set_weights(bank, PATTERNS[name])
         bank.session.command("ac dec 50 20 20k")
         freq = np.real(bank.session.vector("frequency"))
         response = bank.session.vector("v(vout)") / bank.session.vector("v(vin)")

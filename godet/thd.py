@@ -32,6 +32,14 @@ def weight_levels(weight, vdd):
     return levels
 
 
+def set_weights(bank, weights):
+    """Each band's weight bits on the bank's static sources."""
+    for band, weight in enumerate(weights):
+        levels = weight_levels(weight, bank.vdd)
+        for bit in range(4):
+            bank.session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
+
+
 def window(freq, settle=SETTLE, measure=MEASURE):
     """(t0, t1) of the measured periods after settle periods from a tone
     that starts at t = 0."""
@@ -72,10 +80,7 @@ def run(session_factory=None):
     bank, codes = trim.trimmed_bank("thd", session_factory)
 
     session = bank.session
-    for band in range(4):
-        levels = weight_levels(WEIGHT if band == BAND else 0, bank.vdd)
-        for bit in range(4):
-            session.command(f"alter vw{band}_{bit} dc = {levels[bit]:g}")
+    set_weights(bank, [WEIGHT if band == BAND else 0 for band in range(4)])
     centre = bank.centres()[BAND]
 
     hold_controls(session, bank.vdd)
