@@ -585,4 +585,5 @@ reasons and attempts (design notes and "GODET sweeps").
        recorded.
    * - Replica repeat under mismatch (project, 400 uV)
      - 501 uV at ss_cold
-     - The replica's summing node still settles after two periods of reset.
+     - Wiring in the DAC couples the idle LSB drains, pulled down when bit 1
+       turns off, into the replica; a layout change is proposed.

@@ -217,19 +217,95 @@ each code change, so the sequence takes 167 periods (5.1 ms) instead of the
 plan's 147. With two periods the repeat differs by 19 uV at ss_cold (scratch
 run of the trim bench, extracted band, no mismatch).
 
-Under mismatch the repeat reached 501 uV at ss_cold (sample 8). Scratch runs
-of that sample, with every node saved, compared the first trial and the
-repeat at the same code. The unit bias line differs by under 2 uV, so it is
-not the node. The replica's summing node (RSUM, with the drains of the R4 and
-RK groups) starts the repeat's reset 4.5 mV away from where it started the
-first trial's, after 2 ms on its dump while the other bands were searched,
-and it is still 0.2 mV away and settling when the charge starts. The ramps
-part fastest in the first half period (93 uV) while RSUM settles, and then by
-about 35 uV a period, a current about 0.07% higher, which was not traced to a
-node. Four periods of reset instead of two brought the
-difference just before the strobe from 500 to 307 uV in the same sample; the
-logic and the bench keep two, because the row is judged at the nominal
-corners, where it holds.
+Under mismatch the repeat reached 501 uV at ss_cold (sample 8) and 467 uV at
+ff_hot. Scratch runs of ss_cold sample 8 (extracted band, sign-off settings,
+the bench's own search) saved the DAC's group drains, the replica nodes and
+the comparator's nodes and compared the first trial with the repeat, both at
+code 16. The currents of the RK and R4 cascodes, which carry the replica's
+4.3 nA in the charge, agree within 0.2 pA, so the DAC delivers the same
+current in both trials. During the charge the unit bias line and VCAS
+differ by at most 2 and 15 uV. The difference has two parts. The replica's summing node (RSUM, with
+the drains of the RK and R4 groups) starts the repeat's reset 4.5 mV away
+from where it started the first trial's, after 2 ms on its dump, and is still
+0.2 mV away when the charge starts, which adds about 80 uV in the first two
+periods of the charge. The rest, about 35 uV a period up to the strobe, is
+charge that wiring capacitance of the drawn band couples into the replica.
+
+Band 0 ends this sample's search at code 22, so the repeat turns bits 1 and 2
+off. The drains of the bit-1 groups fall from the on side to the dump level,
+by 441 mV in the tail array (T1), 313 mV in the feedback array (F1) and
+168 mV in the replica array (R1). The extracted wiring puts 26 to 33 fF
+between the drains of neighbouring groups in every array, and the idle bit-0
+drains are pulled down with them (T0 by 163 mV, F0 by 141 mV, R0 by 52 mV).
+Below its rest level an idle group's dump switch cuts off, so its drain
+recovers only on the group's own current, 24 pA a finger in band 0 at
+ss_cold. T0 is a single finger on about 70 fF and rises about 10 mV a period,
+so it is still 74 mV low at the strobe. T0 has 9.1 fF of wiring to RSUM, and
+R0 has 16.9 fF to RK, IREP and RSUM. Their recovery during the eight periods
+of the charge carries about 1.2 fC into the replica, and at the strobe T0
+still feeds RSUM with about 3 pA, the 0.07% of the replica current that the
+ramps' slope shows. In the first trial the code has been 16 since the
+operating point and none of these drains moves.
+
+The coupling explains why the large repeats come with band 0 ending at code
+18 or 22 (GODET sweeps, section 4). Only then does a bit-1 group turn off
+beside an idle bit-0 group. Where bit 0 is set at the end, its drains fall
+together with those of bit 1, from above their rest level, and the dump
+switch pulls them down within the reset. Three ff_hot samples that end at
+code 19 or 21 repeat within 81 uV.
+
+The path was checked with scratch netlists of ss_cold sample 8 and ff_hot
+sample 8 (467 uV, also at code 22), each of which moves some wiring
+capacitors of the drawn band to VSSA at both of their nets, so that every
+node keeps its load and loses only the coupling. The table gives the repeat
+of each run, with the search's codes unchanged in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Netlist
+     - Reset (periods)
+     - ss_cold sample 8 (uV)
+     - ff_hot sample 8 (uV)
+   * - Drawn band
+     - 2
+     - 501
+     - 467
+   * - Drawn band
+     - 3
+     - 371
+     - not run
+   * - Drawn band
+     - 4
+     - 308
+     - 248
+   * - 27 fF between T0 or R0 and the replica's nodes moved
+     - 2
+     - 111
+     - 53
+   * - 88 fF between the bit-0 and bit-1 drains of the three arrays moved
+     - 2
+     - 81
+     - 23
+
+A longer reset lets more of T0's recovery pass before the charge, but at
+ss_cold T0 is still 137 mV low when the charge starts after four periods. The fix proposed is
+in the DAC's layout and is not built here. T0 and R0 are to be routed clear
+of RSUM, RK, R4 and IREP, and the drain wires of neighbouring groups are to
+be spaced apart or separated by a VSSA wire. Either change alone holds both
+samples well inside the row. The logic and the bench keep two periods of
+reset, so the sequence still takes 167 periods.
+
+The row trim_repeat allows 400 uV because a repeat difference is a centre
+error. The replica charges to about VPTAT at the strobe (0.364 V at ss_cold,
+0.400 V at tt, 0.457 V at ff_hot), so a difference dV is dV / VPTAT of the
+replica current, and it becomes the trimmed centre's error if the search
+decides on it. 400 uV is 0.11% at ss_cold and 0.09% at ff_hot, a small
+fraction of the 1.5% half step that the centre-frequency budget gives to
+quantisation (GODET design review, R3). In the bench one code of band 0
+moves the replica by 7.1 mV at ss_cold and by 9.1 to 9.6 mV at ff_hot (about
+2% of VPTAT), so 400 uV is about a twentieth of a code.
 
 2. Signal path and reference
 ============================

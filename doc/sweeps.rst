@@ -428,10 +428,11 @@ ss_cold and 467 uV at ff_hot (six of 20 above 400 uV at each), and 220 and
 0's final code, from which the repeat returns to code 16. It reaches 396 to
 501 uV at ss_cold and 300 to 467 uV at ff_hot where that code is 18 or 22
 (binary ending in 10), 207 to 237 uV at ss_cold where it is 20, and 14 to
-111 uV for every other code. Scratch runs of ss_cold sample 8 place the early part of
-the difference in the replica's summing node, still settling after the
-two periods of reset, and four periods take the difference from 500 to
-307 uV (design notes 1.16).
+111 uV for every other code. Scratch runs of ss_cold sample 8 and ff_hot
+sample 8 trace the difference to wiring capacitance in the drawn DAC. When
+the repeat turns bit 1 off, its group drains pull the idle bit-0 drains down,
+and these recover on the LSB group's own current through the charge window
+while they are coupled to the replica's summing node (design notes 1.16).
 
 5. Recalibration
 ================
