@@ -586,4 +586,4 @@ reasons and attempts (design notes and "GODET sweeps").
    * - Replica repeat under mismatch (project, 400 uV)
      - 501 uV at ss_cold
      - Wiring in the DAC couples the idle LSB drains, pulled down when bit 1
-       turns off, into the replica; a layout change is proposed.
+       turns off, into the replica. A layout change is proposed.
