@@ -17,7 +17,7 @@ centred at 250 Hz, 500 Hz, 1 kHz and 2 kHz. Each band is scaled by a signed
 summed by a regulated cascode into a transimpedance amplifier (TIA). At
 start-up a successive-approximation trim sets each band's gm/C against the
 32.768 kHz clock, so that every centre frequency lands within 10% of target at
-every corner.
+every sign-off corner (section 3).
 
 ::
 
@@ -94,7 +94,8 @@ The pins of the IP are listed in the table below.
 =======================
 
 The IP is specified over the conditions below. The three sign-off corners
-hold the extremes of process, supply and temperature together.
+are the kit's tt, ss and ff transistor corners, ss and ff with supply,
+temperature and passives at their extremes together.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +130,26 @@ The corners are tt (tt, 1.80 V, 27 C, nominal passives), ss_cold (ss, 1.62 V,
 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low
 resistance and capacitance).
 
+The kit's skewed transistor corners, sf and fs, are outside them. At fs
+(1.80 V, 27 C, nominal passives) the trim of the 250 Hz and 500 Hz bands fails
+the 10% limit: the logic drives bands 0 to 2 to code 31 and band 3 to 29, as
+the static search does, and the four bands trim to -15.7, -11.1, -6.1 and
+-4.2%. At sf the codes fall to 7, 6, 5 and 4 and the bands trim to +8.4,
++7.2, +5.6 and +3.4%, and over 20 mismatch samples three band results of 80
+lie above +10% (+10.8% at worst, 250 Hz band). These figures come from the
+trim and bank benches on commit 5bdd7bc, extracted band, run by ``signoff
+sim`` on a copy of the configuration with the two corners added (section 11).
+
 4. Electrical characteristics
 =============================
 
 The table below gives each figure at the three corners. Typical is tt, and
 min and max are taken over tt, ss_cold and ff_hot. Weights are +7 on the band
-named and 0 elsewhere unless stated.
+named and 0 elsewhere unless stated. The trimmed centres, here and under
+mismatch below, come from the trim bench, which reads the replica against
+VPTAT at each strobe. The logic's own search through the clocked comparator
+ends within one code of it (in the bank bench, one code higher on some
+bands, section 5), which moves that band's centre by one DAC step, about 2%.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +312,7 @@ trim, which equal the transistor trim's codes within one.
 .. figure:: img/trimmed_centres.png
 
    Figure 1. Centre error after trim at each corner and over 20 mismatch
-   samples at tt, extracted band (CI run of commit 39bf8e3).
+   samples at tt, trim bench, extracted band (CI run of commit 39bf8e3).
 
 .. figure:: img/band_responses.png
 
@@ -336,11 +351,26 @@ dump. The trim timing is given in the table below.
      - 7
      - 5
      - 4
-   * - Codes at tt (extracted)
+   * - Codes set by the logic at tt (extracted)
      - 21
      - 19
      - 17
+     - 15
+   * - Codes set by the logic at ss_cold (extracted)
+     - 21
+     - 19
+     - 18
+     - 16
+   * - Codes set by the logic at ff_hot (extracted)
+     - 20
+     - 19
+     - 16
      - 14
+
+The codes are those of the bank bench on commit 5bdd7bc, and ``make
+recalibration`` (commit 811389e) set the same codes at tt. The trim bench's
+static search ends one code lower on the 2 kHz band at tt (14), the 250 Hz
+band at ss_cold (20) and the 500 Hz and 2 kHz bands at ff_hot (18, 13).
 
 The whole sequence takes 167 periods (5.1 ms), and CAL_DONE rises 5.16 ms
 after EN at every corner. RST_N sets every code to 16 and CAL_DONE low at
@@ -576,9 +606,14 @@ reasons and attempts (design notes and "GODET sweeps").
      - 1.20 ms at ss_cold
      - The feedback pairs of bands 0 and 1 leave their linear range during a
        100 mV burst; a wider-range element is the next attempt.
-   * - Trim range at the passive crossings
-     - -12 to -21% at ff with high passives
+   * - Trim at the passive crossings and at the skewed corners fs and sf
+     - -12 to -21% at ff with high passives; at fs (failing) -15.7% (250 Hz)
+       and -11.1% (500 Hz) at code 31; at sf +10.8% in 3 of 80 mismatch
+       results
      - The bands need a tail span of about 2.5 against the 5-bit DAC's 2.03.
+       At fs they sit 25 to 36% low at code 16, and code 31 gives 1.33 times
+       its current. At sf the trimmed centres sit 3.4 to 8.4% high without
+       mismatch; the cause is not traced.
    * - Mismatch at the extreme corners
      - one result of 160 at +11.47% (ff_hot)
      - Kappa of the pfet pairs falls with current density; three attempts

@@ -398,3 +398,9 @@ its cover. None changes the architecture.
      - The flow times ss_n40C_1v60 for setup and ff_n40C_1v95 for hold, the
        slower and the faster of the kit's files at the nearest supplies.
      - Bench flow (setup 14255.8 ns, hold 0.154 ns, no route violation).
+   * - L4
+     - Documents gave the static trim's codes as the logic's; fs, outside the
+       sign-off corners, trims the 250 Hz band to -15.7%.
+     - minor
+     - Datasheet (sections 3 to 5, 11) and README state both.
+     - Bank bench codes; trim bench at fs (5bdd7bc).

@@ -7,7 +7,8 @@ stages at 250 Hz, 500 Hz, 1 kHz and 2 kHz. Each band is scaled by a signed
 4-bit weight in a differential-pair multiplier, and the band currents are
 summed by a regulated cascode into a transimpedance amplifier (TIA). At
 start-up a successive-approximation trim sets each band's gm/C against the
-32.768 kHz clock, so that every centre frequency lands within 10% of target.
+32.768 kHz clock, so that every centre frequency lands within 10% of target
+at the sign-off corners (tt, ss and ff transistors, datasheet section 3).
 
 ```
 VIN ──┬─> C4 250 ──> MULT w0 ──┐
@@ -37,7 +38,11 @@ and every other block from its schematic. "Schematic" means a bench of
 schematic blocks alone. "Model" means the Python bank model. `signoff/pending`
 lists every row that is not met or not built. The trimmed centre is locked
 twice, at each corner without mismatch (first rows) and over the 20 mismatch
-samples at tt (last rows).
+samples at tt (last rows). The trimmed centres and their spread come from the
+trim bench, which reads the replica against VPTAT at each strobe. The logic's
+own search through the clocked comparator ends within one code of it (in the
+bank bench, one code higher on some bands; datasheet, section 5), which moves
+that band's centre by one DAC step, about 2%.
 
 | row | bench | limit | source | tt | ss_cold | ff_hot |
 |-----|-------|-------|--------|----|---------|--------|
@@ -108,7 +113,7 @@ digits (design notes 4.7).
 | `make overdrive` | 534bf3b (ss_cold), 811389e (ff_hot) | 100 mV at 700 Hz, every weight at +7, at ss_cold and ff_hot | cascode current keeps 39% and 45% of its level (met); recovery 1.20 ms at ss_cold (missed, cause in design notes 5.6) and 0.99 ms at ff_hot (met) against 1 ms |
 | `make vptat_sweep` | 6c8ac53 | comparator threshold alone in half-LSB steps across two LSB at ss_cold and ff_hot, reference at nominal VPTAT | codes rise by one at most per step and never fall, error spans 1.71 and 1.37% (all three rows met) |
 | `make responses` | 942a6dc | four weight patterns in the model, two of them on the whole bank at tt | largest difference 1.27 dB (narrowed band) and 0.57 dB (notch) from 50 Hz to 10 kHz (datasheet, section 6) |
-| `make crossings` | 811389e | each block's shortest bench at four range crossings | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed) |
+| `make crossings` | 811389e; 5bdd7bc (fs, sf) | each block's shortest bench at four range crossings; on 5bdd7bc, the trim and bank benches at the kit's skewed corners fs and sf (1.80 V, 27 C, nominal passives), run by `signoff sim` on a copy of the configuration with the two corners added, not a make target | loops, start-up, gain, headroom and THD (worst -39.4 dBc) met; trim range short with fast transistors and high passives (centres -12 to -21%) and out of code with slow transistors and low passives (listed); at fs the 250 Hz and 500 Hz bands end at code 31 and trim to -15.7 and -11.1% (failing, listed); at sf the codes fall to 7, 6, 5 and 4, and 3 of 80 band results of 20 mismatch samples lie above +10% (+10.8%, listed) |
 
 ### 1.3 Drawn band
 
